@@ -1,0 +1,32 @@
+Sultank operating point against supply, band 8 at 0.9 V tuning
+.include spice/inductor.spice
+.include spice/sultank.spice
+
+* SUPPLY
+* vdrop lowers the supply from the corner's vdd, and every input that follows vdd is tied to it
+vsup supply 0 {vdd}
+vdrop vdd supply 0
+ren vdd en 50
+rb3 vdd band3 1k
+rb2 band2 0 1k
+rb1 band1 0 1k
+rb0 band0 0 1k
+vtn tune_drive 0 0.9
+rtn tune_drive vtune 1k
+iref vdd iref 50u
+riref vdd iref 10meg
+
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+
+.control
+save v(xdut.xind.mid) v(xdut.tank_n)
+dc vdrop 0 -0.8 -0.005
+let stack = (v(xdut.xind.mid) - v(xdut.tank_n))/3.77
+let nominal = stack[0]
+meas dc knee when stack=0.95*nominal fall=1
+let stack_ma = nominal*1000
+let headroom_mv = -knee*1000
+print stack_ma
+print headroom_mv
+.endc
+.end

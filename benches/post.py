@@ -1,0 +1,82 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sultank import measure, stress  # noqa: E402
+
+ENABLE_S = 2.05e-9  # middle of the enable edge in the decks
+
+
+def load(name):
+    return measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / name)
+
+
+def main_bench():
+    window = (120e-9, 150e-9)
+    data = load("main.dat")
+    time = data["time"]
+    differential = data["v(div_p)"] - data["v(div_n)"]
+    try:
+        frequency = measure.frequency_hz(time, differential, *window)
+    except ValueError as error:
+        # A macro that does not oscillate has no frequency, and its swing is what is left of the signal
+        print(f"no oscillation at the divider input: {error}")
+        swing = measure.half_range(time, differential, *window)
+    else:
+        print(f"f_ghz = {frequency / 1e9:.4f}")
+        swing = measure.peak_amplitude(time, differential, *window)
+    print(f"swing_mv = {swing * 1e3:.1f}")
+    print(f"idd_ma = {measure.average(time, data['idd'], *window) * 1e3:.3f}")
+
+    # BANK DEVICE VOLTAGE
+    # Bank ports map through the top level to the testbench nets, vss being ground
+    bank_text = (ROOT / "spice/bank.spice").read_text()
+    top_text = (ROOT / "spice/sultank.spice").read_text()
+    bank_ports, devices = stress.mos_terminals(bank_text, "bank")
+    top_ports, top_nets = stress.instance_nets(top_text, "sultank", "xbank")
+    _, bench_nets = stress.instance_nets((ROOT / "benches/main.sp").read_text(), None, "xdut")
+    outside = dict(zip(bank_ports, top_nets))
+
+    def vector(net):
+        if net not in outside:
+            return f"v(xdut.xbank.{net})"
+        net = outside[net]
+        if net in top_ports:
+            net = bench_nets[top_ports.index(net)]
+            return None if net == "0" else f"v({net})"
+        return f"v(xdut.{net})"
+
+    largest, device = stress.largest_device_voltage(devices, load("bank.dat"), vector)
+    print(f"bank_vmax_v = {largest:.3f}")
+    print(f"largest bank device voltage across {device}")
+
+
+def startup_bench():
+    data = load("startup.dat")
+    differential = data["v(div_p)"] - data["v(div_n)"]
+    settled = measure.t90(data["time"], differential, ENABLE_S, 220e-9, 250e-9)
+    print(f"t90_ns = {settled * 1e9:.2f}")
+
+
+def pushing_bench():
+    window = (70e-9, 100e-9)
+    data = load("pushing.dat")
+    time = data["time"]
+    supplies = []
+    frequencies = []
+    for side in ("a", "b"):
+        differential = data[f"v(out_p_{side})"] - data[f"v(out_n_{side})"]
+        frequencies.append(measure.frequency_hz(time, differential, *window))
+        supplies.append(measure.average(time, data[f"v(vdd_{side})"], *window))
+    pushing = (frequencies[1] - frequencies[0]) / (supplies[1] - supplies[0]) / 1e6
+    print(f"f_ghz = {frequencies[0] / 1e9:.4f}")
+    print(f"mhz_per_v = {abs(pushing):.2f}")
+
+
+BENCHES = {"main": main_bench, "startup": startup_bench, "pushing": pushing_bench}
+
+if __name__ == "__main__":
+    BENCHES[sys.argv[1]]()

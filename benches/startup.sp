@@ -1,0 +1,57 @@
+Sultank start-up bench, enable edge with seeded tank noise
+.include spice/inductor.spice
+.include spice/sultank.spice
+.include benches/divider_input.spice
+.param noise_rms=1u
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdiv vdd_div 0 1.8
+
+* ENABLE
+* The DC value holds en high for the .noise run, and the transient starts from the PWL's low level
+ven en_drive 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd})
+ren en_drive en 50
+
+* BAND 8 AND TUNING
+vhigh band_high 0 {vdd}
+rb3 band_high band3 1k
+rb2 band2 0 1k
+rb1 band1 0 1k
+rb0 band0 0 1k
+vtn tune_drive 0 0.9
+rtn tune_drive vtune 1k
+ctn vtune 0 10p
+
+* REFERENCE CURRENT
+iref vdd iref 50u
+riref vdd iref 10meg
+
+* MACRO AND DIVIDER LOAD
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+rwp out_p div_p 20
+rwn out_n div_n 20
+cwp div_p 0 10f
+cwn div_n 0 10f
+xdiv div_p div_n vdd_div 0 divider_input
+
+* TANK NOISE
+* Devices are silent in a transient, so the tank's own noise is injected as a seeded white current
+* across the tank nodes, sampled every 10 ps (50 GHz bandwidth)
+inoise xdut.tank_p xdut.tank_n dc 0 ac 1 trrandom(2 10p 0 {noise_rms})
+
+.control
+noise v(xdut.tank_p, xdut.tank_n) inoise lin 1 2.44g 2.44g
+setplot noise1
+let density = mean(inoise_spectrum)
+let rms = density*sqrt(0.5/10p)
+echo "tank noise density $&density A/rtHz, injected rms $&rms A"
+alterparam noise_rms = $&rms
+reset
+save v(div_p) v(div_n)
+tran 5p 250n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(div_p) v(div_n)
+.endc
+.end

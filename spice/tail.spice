@@ -1,0 +1,101 @@
+.subckt tail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff vdd vss
+
+* ENABLE LOGIC
+xinv1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ONE-SHOT
+* The delay inverter has long channels because its input ramps slowly and would otherwise draw crossbar current for tens of ns.
+xrdelay en_buf delay vss sky130_fd_pr__res_high_po w=0.35 l=186 $ 186 kohm, with 0.7 pF gives about 75 ns so the tail node settles inside it
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xinv3n delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv3p delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4n delay_buf delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv4p delay_buf delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnor1p nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor2p fast delay_buf nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor1n fast en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor2n fast delay_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv5n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv5p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* REFERENCE AND TAIL MIRROR
+xdiode iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefoff iref en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps iref when disabled
+xrgate iref mirror_gate vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ 1.8 Mohm with the mirror gate, corner 80 kHz
+xsgate iref fast mirror_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate against Miller kick from the tail node
+xgatedummy mirror_gate fast_b mirror_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy absorbs the switch charge
+xgateoff mirror_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmirror tail mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=336 l=0.5 nf=42 ad=48.72 as=51.04 pd=348.2 ps=364.8 $ 42 diode fingers, DIBL costs 10% at 0.25 V
+
+* PMOS DISTRIBUTION
+xpsink pgate iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ 10 uA
+xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at ss and 1.52 V
+xpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvbn vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 120 uA, so vbn stays stiff against the gm cell's gate coupling
+xpvbuf vbuf pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
+xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+
+* VBN REPLICA
+xreplica vbn vbn replica_source vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MN over 16, one of its fingers at half width
+xrsource replica_source vss vss sky130_fd_pr__res_high_po w=1 l=5.4 $ 2.1 kohm, tail node near 0.25 V
+xvbnoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VBUF REPLICA
+xbufrep vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ two buffer fingers
+xvbufoff vbuf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VOFF
+* A divider that stays on when en is low, so the bank's off switch nodes are already biased when the tank
+* level drops at enable. Gated, it let those nodes start at 0 V and latch low (see the design notes).
+xrofftop vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kohm over 200 kohm puts voff at 0.55 vdd, 5 uA
+xroff voff vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds voff while the off nodes recharge
+
+* VARACTOR LADDER
+xrladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=35.05 $ taps at 0.714, 1.123 and 1.50 V for 10.5 uA
+xrladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=38.1
+xrladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=0.35 l=67.3
+
+* VARACTOR FOLLOWERS
+* Followers match the varactor slices (nfet_01v8, L = 1) at their current density, so vvar tracks the
+* slice threshold. About 0.55 uA each, which needs the long sinks below.
+xfollow1 vdd ladder1 follow1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xfollow2 vdd ladder2 follow2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xfollow3 vdd ladder3 follow3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsink1 follow1 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.55 uA
+xsink2 follow2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3 follow3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FOLLOWER BOOST
+* Each boost follower runs at the same current density as its main follower, but only while fast is high.
+* The main follower alone settles the filter MIM with a time constant near 90 ns.
+xboostsw1 boost1 fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboostsw2 boost2 fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboostsw3 boost3 fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost1 boost1 ladder1 follow1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 8 main followers
+xboost2 boost2 ladder2 follow2 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xboost3 boost3 ladder3 follow3 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xboostpass iref fast boost_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboostoff boost_bias fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboostsink1 follow1 boost_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 main sinks
+xboostsink2 follow2 boost_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboostsink3 follow3 boost_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VARACTOR FILTERS
+xrvar1 follow1 vvar1 vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1.4 Mohm and 1.6 pF, corner about 70 kHz
+xrvar2 follow2 vvar2 vss sky130_fd_pr__res_high_po w=0.35 l=1400
+xrvar3 follow3 vvar3 vss sky130_fd_pr__res_high_po w=0.35 l=1400
+xcvar1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcvar2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcvar3 vvar3 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xsvar1 follow1 fast vvar1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsvar2 follow2 fast vvar2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsvar3 follow3 fast vvar3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvar1off vvar1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvar2off vvar2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvar3off vvar3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends tail
