@@ -1,7 +1,7 @@
 .subckt bank tank_p tank_n band0 band1 band2 band3 voff vdd vss
 
 * FIXED CAPACITOR
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 740 fF, centres band 8 on 2.44 GHz at 0.9 V and tt
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 $ 815 fF splits the spare range about evenly between band 15 at fast and band 0 at slow
 
 * BIT 0 DRIVERS
 xinv0n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -55,9 +55,9 @@ xroff voff vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds voff while the off nodes recharge
 
 * VARACTOR LADDER
-xrladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=35.05 $ taps at 0.714, 1.123 and 1.50 V for 10.5 uA
-xrladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=38.1
-xrladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=0.35 l=67.3
+xrladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=41.4 $ taps at 0.714, 1.123 and 1.50 V for the 8.9 uA the pfet gives
+xrladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=45.0
+xrladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.4
 
 * VARACTOR FOLLOWERS
 * Followers match the varactor slices (nfet_01v8, L = 1) at their current density, so vvar tracks the
