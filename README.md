@@ -46,10 +46,12 @@ model does not exist yet, so the model rows have no figure.
 | bank device voltage (own goal) | at most 1.95 V | 2.31 V | fast | schematic | pending |
 
 At tt the macro runs band 8 at 2.361 GHz, 150 ns after enable, with the core at 1.90 mA. The trim
-picks band 6 at tt (2.4393 GHz), band 2 at slow and band 11 at fast. The supply pushing at slow comes
-from the varactor ladder. Its current source runs out of headroom at 1.62 V, and an operating point at
-slow moved vvar3 by 59 mV when the supply went from 1.62 to 1.72 V. The bank device
-voltage is set by vdd itself on the on-switch gates (see the pending list).
+picks band 6 at tt (2.4393 GHz), band 2 at slow and band 11 at fast. The core current of 1.90 mA
+comes from a copy of the main deck at tt with ammeters in the gm cell, run before the varactor and
+fixed MIM took their final sizes. The supply pushing at slow comes from the varactor ladder. Its
+current source runs out of headroom at 1.62 V, and an operating point at slow moved vvar3 by 59 mV
+when the supply went from 1.62 to 1.72 V. The bank device voltage is set by vdd itself on the on-
+switch gates (see the pending list).
 
 ## Pins
 
@@ -71,7 +73,7 @@ The tester reads the frequency at bands 3 and 12 with vtune at 0.9 V, at 27 C an
 procedure fits 1/f^2 as a straight line in code and picks the code nearest to 2.44 GHz:
 
 ```
-python3 -m sultank.trim 3:2.5233e9 12:2.2862e9
+python3 -m sultank.trim 3:2.52628e9 12:2.28850e9     # prints code = 6 and predicted_ghz = 2.438982
 ```
 
 It refuses, with a message naming the reading, a missing or malformed reading, equal codes, codes
