@@ -1,7 +1,7 @@
 .subckt gm_cell vdd tank_p tank_n tail vbn vss
 
 * CROSS-CONNECTED PAIR
-* MP: wide so VSG stays near 1.05 V at ss, -40 C, which sets the stack headroom
+* MP: wide so VSG stays near 1.08 V at ss, -40 C, which sets the stack headroom
 xmp tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 * MN: lvt and 48 um give 17 mS at 1.9 mA with VGS under 0.85 V at every corner
 xmn tank_n gn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9

@@ -27,13 +27,14 @@ named beside them, all on schematic transistors.
 
 ## Bank
 
-- **Off units latched low after enable.** With voff gated by en, the off switch nodes started at 0 V,
-  the tank's drop at enable pushed them lower, and the off switches then conducted on every
-  half cycle. Their substrate current held the nodes near 0 V against a pfet_01v8 pull-up whose only
-  gate drive was voff (about 0.8 V), and voff itself sagged to 0.5 to 0.8 V. The bank lost its off
-  state until the next power-up. voff is now a divider of 0.55 vdd that stays on when en is low
-  (5 uA), with 1 pF of decoupling, and the pull-ups are pfet_01v8_lvt. Off nodes sit at 0.77 V 120 ns
-  after enable and at voff from a settled start (main, tt).
+- **Off units latched low after enable.** With voff gated by en, the off switch nodes started at 0 V
+  and the tank's drop at enable pushed them lower. Once the swing built up, the nodes stayed near 0 V,
+  swinging below ground with the off switches conducting on every half cycle, and the pfet_01v8
+  pull-up, whose only gate drive was voff (about 0.8 V), could not lift them. voff itself sagged to
+  0.5 to 0.8 V. The bank stayed in that state for the rest of the run (main, tt, 150 ns). voff is now
+  a divider of 0.55 vdd that stays on when en is low (5 uA), with 1 pF of decoupling, and the
+  pull-ups are pfet_01v8_lvt. Off nodes sit at 0.77 V 120 ns after enable and at voff from a settled
+  start (main, tt).
 - **On switch gate at vdd.** The largest voltage across a bank device is 2.31 V at the fast corner
   (main, fast), against the project's goal of 1.95 V. An on switch's gate sees vdd, which is 1.98 V
   there, and for about 30 ns after enable the tank's drop pulls the on-unit nodes to -0.33 V. The
