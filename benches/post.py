@@ -38,16 +38,7 @@ def main_bench():
     bank_ports, devices = stress.mos_terminals(bank_text, "bank")
     top_ports, top_nets = stress.instance_nets(top_text, "sultank", "xbank")
     _, bench_nets = stress.instance_nets((ROOT / "benches/main.sp").read_text(), None, "xdut")
-    outside = dict(zip(bank_ports, top_nets))
-
-    def vector(net):
-        if net not in outside:
-            return f"v(xdut.xbank.{net})"
-        net = outside[net]
-        if net in top_ports:
-            net = bench_nets[top_ports.index(net)]
-            return None if net == "0" else f"v({net})"
-        return f"v(xdut.{net})"
+    vector = stress.bench_vectors(bank_ports, top_nets, top_ports, bench_nets, "xdut", "xbank")
 
     largest, device = stress.largest_device_voltage(devices, load("bank.dat"), vector)
     print(f"bank_vmax_v = {largest:.3f}")

@@ -9,6 +9,9 @@ xbank tank_p tank_n band0 band1 band2 band3 voff vdd vss bank
 xtail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff vdd vss tail
 xbuf tank_p tank_n out_p out_n vbuf vdd vss buffer
 
+* Bottom plates on inner nets (varactor x nodes, bank switch nodes, buffer gates) are not ports here,
+* so their substrate capacitance is left to extraction
+
 * WIRE LOADS, GM CELL
 * tank straps to MP and MN, and the coupling MIM's bottom plate on tank_p
 cw_gm_p tank_p vss 13f

@@ -67,6 +67,28 @@ def instance_nets(text, subckt, instance):
     raise ValueError(f"no instance '{instance}' in {subckt or 'the top level'}")
 
 
+def bench_vectors(block_ports, top_nets, top_ports, bench_nets, dut, block):
+    """Map a block's nets to the testbench's voltage vectors, through the top level.
+
+    block_ports and top_nets pair the block's ports with the top level's nets, top_ports and
+    bench_nets pair the top level's ports with the testbench's nets, and dut and block are the
+    instance names. Ground maps to None.
+    """
+    outside = dict(zip(block_ports, top_nets))
+    pins = dict(zip(top_ports, bench_nets))
+
+    def vector(net):
+        if net not in outside:
+            return f"v({dut}.{block}.{net})"
+        net = outside[net]
+        if net not in pins:
+            return f"v({dut}.{net})"
+        net = pins[net]
+        return None if net.lower() in ("0", "gnd") else f"v({net})"
+
+    return vector
+
+
 def largest_device_voltage(devices, waveforms, net_vector):
     """Largest voltage between any two terminals of any device, over the whole record.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sultank.stress import instance_nets, largest_device_voltage, mos_terminals
+from sultank.stress import bench_vectors, instance_nets, largest_device_voltage, mos_terminals
 
 CASE = "tests/cases/stress_bank.spice"
 
@@ -80,3 +80,15 @@ def test_missing_instance_fails():
 def test_top_level_instance_skips_subcircuits():
     text = "title\n.subckt top a b\nxdut a b inner\n.ends top\nxdut n1 0 top\n"
     assert instance_nets(text, None, "xdut") == (None, ["n1", "0"])
+
+
+def test_bench_vectors_follow_the_hierarchy():
+    vector = bench_vectors(
+        ["tank_p", "band0", "vdd", "vss"], ["tank_p", "band0", "vdd", "vss"],
+        ["vdd", "vss", "band0"], ["vdd", "0", "b0"], "xdut", "xbank",
+    )
+    assert vector("a0_1") == "v(xdut.xbank.a0_1)"  # inside the block
+    assert vector("tank_p") == "v(xdut.tank_p)"  # inside the top level
+    assert vector("band0") == "v(b0)"  # a top-level pin, renamed by the testbench
+    assert vector("vdd") == "v(vdd)"
+    assert vector("vss") is None  # ground
