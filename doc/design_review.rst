@@ -20,7 +20,7 @@ that are not built yet, so their rows stay on the pending list until the model e
      - With MN DC-coupled, the two thresholds alone take about 1.6 V at ss, -40 C and 1.62 V, and the tail is crushed.
      - high
      - MN's gate is MIM-coupled from tank_p and held at vbn by a replica, so MN needs only its saturation voltage. MP stays DC cross-connected.
-     - ``headroom`` at every corner (243 mV at slow), ``main_every_corner``
+     - ``headroom`` at every corner (244 mV at slow, schematic, full sign-off run of 21 December 2026), ``main_every_corner``
    * - R2
      - One varactor slice spreads its step over about 0.4 V, giving over 80 MHz/V at the centre and under 5 MHz/V at 0.4 V.
      - high

@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix. Figures come from the runs
-named beside them, all on schematic transistors.
+Failures met while building the first cut, each with its cause and the fix. All figures are on
+schematic transistors. Where a bench is named beside a figure (main, tuning, op), it comes from that
+bench of this project. The other figures come from block-level decks of the varactor, bank, tail and
+buffer that were run outside the project while sizing them; those decks are not part of CI.
 
 ## Core and tail
 
