@@ -1,13 +1,18 @@
 import os
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from sultank import measure, stress  # noqa: E402
 
 ENABLE_S = 2.05e-9  # middle of the enable edge in the decks
+BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
+SWITCH_NODE = re.compile(r"[ab]\d+_\d+")
 
 
 def load(name):
@@ -15,7 +20,7 @@ def load(name):
 
 
 def main_bench():
-    window = (120e-9, 150e-9)
+    window = (170e-9, 200e-9)
     data = load("main.dat")
     time = data["time"]
     differential = data["v(div_p)"] - data["v(div_n)"]
@@ -40,9 +45,18 @@ def main_bench():
     _, bench_nets = stress.instance_nets((ROOT / "benches/main.sp").read_text(), None, "xdut")
     vector = stress.bench_vectors(bank_ports, top_nets, top_ports, bench_nets, "xdut", "xbank")
 
-    largest, device = stress.largest_device_voltage(devices, load("bank.dat"), vector)
+    bank = load("bank.dat")
+    after_enable = int(np.searchsorted(bank["time"], ENABLE_S))
+    largest, device = stress.largest_device_voltage(devices, bank, vector, after_enable)
+    supply = float(os.environ["SIGNOFF_VDD"])
     print(f"bank_vmax_v = {largest:.3f}")
     print(f"largest bank device voltage across {device}")
+    print(f"bank_margin_mv = {(supply + BANK_ALLOWANCE_V - largest) * 1e3:.1f}")
+    node, device = stress.largest_switch_node_voltage(
+        devices, bank, vector, SWITCH_NODE.fullmatch, supply / 2, after_enable
+    )
+    print(f"bank_node_vmax_v = {node:.3f}")
+    print(f"largest switch node voltage across {device}")
 
 
 def startup_bench():

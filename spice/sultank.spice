@@ -5,8 +5,8 @@
 xgm vdd tank_p tank_n tail vbn vss gm_cell
 xind tank_p tank_n inductor
 xvar tank_p tank_n vtune vvar1 vvar2 vvar3 vss varactor
-xbank tank_p tank_n band0 band1 band2 band3 en voff vdd vss bank
-xtail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff vdd vss tail
+xbank tank_p tank_n band0 band1 band2 band3 bank_en voff vdd vss bank
+xtail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff bank_en vdd vss tail
 xbuf tank_p tank_n out_p out_n vbuf vdd vss buffer
 
 * Bottom plates on inner nets (varactor x nodes, bank switch nodes, buffer gates) are not ports here,

@@ -1,4 +1,4 @@
-.subckt tail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff vdd vss
+.subckt tail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff bank_en vdd vss
 
 * ENABLE LOGIC
 xinv1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -8,8 +8,8 @@ xinv2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * ONE-SHOT
 * The delay inverter has long channels because its input ramps slowly and would otherwise draw crossbar current for tens of ns.
-xrdelay en_buf delay vss sky130_fd_pr__res_high_po w=0.35 l=186 $ 186 kohm, with 0.7 pF gives about 75 ns so the tail node settles inside it
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xrdelay en_buf delay vss sky130_fd_pr__res_high_po w=0.35 l=186 $ 186 kohm, with 1.15 pF gives about 120 ns, so vvar and the bank nodes recover inside it
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xinv3n delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv3p delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv4n delay_buf delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,9 +21,18 @@ xnor2n fast delay_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xinv5n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv5p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* BANK ENABLE
+* The bank's bits turn on only when the one-shot ends, after the tank has dropped at enable. On units
+* turned on at enable were pulled 0.1 V below ground by the drop, 1.9 V from their own switch's gate.
+xbenn bank_en_b en_buf bank_en_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbenm bank_en_mid delay_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbenp bank_en_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbenq bank_en_b delay_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbeninvn bank_en bank_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbeninvp bank_en bank_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * REFERENCE AND TAIL MIRROR
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefoff iref en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dumps iref when disabled
 xrgate iref mirror_gate vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ 1.8 Mohm with the mirror gate, corner 80 kHz
 xsgate iref fast mirror_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate against Miller kick from the tail node
 xgatedummy mirror_gate fast_b mirror_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy absorbs the switch charge
@@ -31,12 +40,15 @@ xgateoff mirror_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmirror tail mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=336 l=0.5 nf=42 ad=48.72 as=51.04 pd=348.2 ps=364.8 $ 42 diode fingers, DIBL costs 10% at 0.25 V
 
 * PMOS DISTRIBUTION
+* pgate stays biased while en is low, and series switches turn the vbn and vbuf legs off. Gating pgate
+* itself left its 10 uA to pull down the 24 um vbn leg, which held MN off for 20 ns after enable.
 xpsink pgate iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ 10 uA
 xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at ss and 1.52 V
-xpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpvbn vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 120 uA, so vbn stays stiff against the gm cell's gate coupling
-xpvbuf vbuf pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
-xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+xpvbn vbn_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 120 uA, so vbn stays stiff against the gm cell's gate coupling
+xsvbn vbn en_b vbn_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 mV at 120 uA
+xpvbuf vbuf_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
+xsvbuf vbuf en_b vbuf_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, stays on while en is low
 
 * VBN REPLICA
 xreplica vbn vbn replica_source vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MN over 16, one of its fingers at half width
@@ -54,7 +66,18 @@ xrofftop vdd voff vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kohm over 200
 xroff voff vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds voff while the off nodes recharge
 
+* VOFF FAST CHARGE
+* The tank's drop at enable pulls up to 30 off switch nodes down by about 0.6 V, and the 89 kohm divider
+* alone refills them with a time constant near 380 ns. During the one-shot a divider 25 times stiffer
+* does it in about 15 ns. Switch resistance is counted in each arm so that both dividers give 0.555 vdd.
+xofffastp voff_top fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 250 ohm on
+xrofffasttop voff_top voff vss sky130_fd_pr__res_high_po w=0.35 l=2.9 $ 2.9 kohm
+xrofffast voff voff_bottom vss sky130_fd_pr__res_high_po w=0.35 l=3.8 $ 3.8 kohm
+xofffastn voff_bottom fast vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 170 ohm on
+
 * VARACTOR LADDER
+* The ladder, followers and filters stay biased while en is low, so vvar1 to vvar3 start at their
+* operating levels. Charging the follower gates from 0 V took 100 to 300 ns, longer than the one-shot.
 xrladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=41.4 $ taps at 0.714, 1.123 and 1.50 V for the 8.9 uA the pfet gives
 xrladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=45.0
 xrladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=0.35 l=79.4
@@ -91,11 +114,9 @@ xrvar3 follow3 vvar3 vss sky130_fd_pr__res_high_po w=0.35 l=1400
 xcvar1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcvar2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcvar3 vvar3 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xsvar1 follow1 fast vvar1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsvar2 follow2 fast vvar2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsvar3 follow3 fast vvar3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvar1off vvar1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvar2off vvar2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvar3off vvar3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 um switches bring vvar back within the one-shot after the tank drop at enable (about 15 ns against 40 ns for 0.42 um)
+xsvar1 follow1 fast vvar1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvar2 follow2 fast vvar2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvar3 follow3 fast vvar3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tail

@@ -4,6 +4,7 @@ import numpy as np
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 INLINE_COMMENT = re.compile(r"\s[$;]")
+GATE_CHANNEL = ((0, 1), (1, 2))  # drain-gate and gate-source, terminals in d g s b order
 
 
 def _logical_lines(text):
@@ -89,8 +90,21 @@ def bench_vectors(block_ports, top_nets, top_ports, bench_nets, dut, block):
     return vector
 
 
-def largest_device_voltage(devices, waveforms, net_vector):
-    """Largest voltage between any two terminals of any device, over the whole record.
+def _columns(name, nets, waveforms, net_vector, first_sample):
+    columns = []
+    for net in nets:
+        vector = net_vector(net)
+        if vector is None:
+            columns.append(0.0)
+        elif vector in waveforms:
+            columns.append(np.asarray(waveforms[vector], dtype=float)[first_sample:])
+        else:
+            raise ValueError(f"{name}: net '{net}' has no waveform '{vector}'")
+    return columns
+
+
+def largest_device_voltage(devices, waveforms, net_vector, first_sample=0):
+    """Largest voltage between any two terminals of any device, from first_sample to the end.
 
     net_vector maps a net to its column in waveforms, or to None for ground.
     Returns the voltage and the device that sees it.
@@ -98,18 +112,38 @@ def largest_device_voltage(devices, waveforms, net_vector):
     largest = -1.0
     where = None
     for name, nets in devices.items():
-        columns = []
-        for net in nets:
-            vector = net_vector(net)
-            if vector is None:
-                columns.append(0.0)
-            elif vector in waveforms:
-                columns.append(np.asarray(waveforms[vector], dtype=float))
-            else:
-                raise ValueError(f"{name}: net '{net}' has no waveform '{vector}'")
+        columns = _columns(name, nets, waveforms, net_vector, first_sample)
         for first in range(4):
             for second in range(first + 1, 4):
-                difference = np.max(np.abs(np.asarray(columns[first]) - columns[second]))
+                difference = np.max(np.abs(columns[first] - columns[second]))
                 if difference > largest:
                     largest, where = float(difference), name
+    return largest, where
+
+
+def largest_switch_node_voltage(devices, waveforms, net_vector, is_switch_node, on_level, first_sample=0):
+    """Largest voltage between a switch node and any other terminal of a device on it.
+
+    A switch's gate against its own drain or source is left out while the gate is above on_level,
+    because that is the switch's own drive. Returns the voltage and the device that sees it.
+    """
+    largest = -1.0
+    where = None
+    for name, nets in devices.items():
+        if not any(is_switch_node(net) for net in nets):
+            continue
+        columns = _columns(name, nets, waveforms, net_vector, first_sample)
+        gate_on = np.asarray(columns[1] > on_level)
+        for first in range(4):
+            for second in range(first + 1, 4):
+                if not (is_switch_node(nets[first]) or is_switch_node(nets[second])):
+                    continue
+                difference = np.abs(columns[first] - columns[second])
+                if (first, second) in GATE_CHANNEL:
+                    difference = np.where(gate_on, 0.0, difference)
+                peak = float(np.max(difference))
+                if peak > largest:
+                    largest, where = peak, name
+    if where is None:
+        raise ValueError("no device has a terminal on a switch node")
     return largest, where

@@ -1,0 +1,40 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sultank import macro  # noqa: E402
+
+BANDS = (0, 8)
+VTUNE = 0.9
+STOP_NS = 205
+AFTER_ENABLE = (170e-9, 200e-9)
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    # ENABLED AGAINST SETTLED
+    # Both windows lie 170 to 200 ns after the start: the enable edge in one run, the operating point in the other
+    errors = []
+    for code in BANDS:
+        found = {}
+        for start, offset in (("enable", macro.ENABLE_S), ("settled", 0.0)):
+            window = tuple(offset + time for time in AFTER_ENABLE)
+            (found[start],) = macro.frequencies(
+                workdir, f"{start}_{code}", f"settling bench, band {code}, {start}", code, [VTUNE],
+                supply, None, start, STOP_NS, window,
+            )
+        error = (found["enable"] - found["settled"]) / 1e6
+        print(f"band{code}_enabled_ghz = {found['enable'] / 1e9:.5f}")
+        print(f"band{code}_settled_ghz = {found['settled'] / 1e9:.5f}")
+        print(f"band{code}_error_mhz = {error:.3f}")
+        errors.append(abs(error))
+    print(f"f_error_mhz = {max(errors):.3f}")
+
+
+if __name__ == "__main__":
+    main()

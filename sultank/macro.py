@@ -1,0 +1,136 @@
+import os
+import subprocess
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The kit's models need HSPICE compatibility, and every run keeps to one thread
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+ENABLE_S = 2.05e-9  # middle of the enable edge
+
+DECK = """Sultank {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/inductor.spice
+.include {root}/spice/sultank.spice
+.include {root}/benches/divider_input.spice
+{temp_line}
+
+* SUPPLIES
+vsup vdd 0 {supply}
+vdiv vdd_div 0 1.8
+
+* ENABLE
+{enable}
+
+* BAND CODE AND TUNING
+{bands}
+vtn tune_drive 0 dc {vtune}
+rtn tune_drive vtune 1k
+ctn vtune 0 10p
+
+* REFERENCE CURRENT
+iref vdd iref 50u
+riref vdd iref 10meg
+
+* MACRO AND DIVIDER LOAD
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+rwp out_p div_p 20
+rwn out_n div_n 20
+cwp div_p 0 10f
+cwn div_n 0 10f
+xdiv div_p div_n vdd_div 0 divider_input
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+# START-UP MODES
+# kick: enabled from the operating point, started by a 100 ps current pulse across the tank
+# enable: en rises at 2 ns with a 100 ps edge, as in the main bench
+# settled: enabled from an operating point found with the one-shot's delay node held low, so the
+# one-shot's fast charge acts while the tank builds up, as it does after enable
+KICK = "ikick xdut.tank_p xdut.tank_n pulse(0 1m 0.1n 50p 50p 100p)"
+STARTS = {
+    "kick": "ren vdd en 50\n" + KICK,
+    "enable": "ven en_drive 0 pwl(0 0 2n 0 2.1n {supply})\nren en_drive en 50",
+    "settled": "ren vdd en 50\n.ic v(xdut.xtail.delay)=0\n" + KICK,
+    "dc": "ren vdd en 50",
+}
+
+
+def band_lines(code, supply):
+    """Band pins through 1 kohm from sources that a control loop can alter."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"band code {code} is outside 0 to 15")
+    lines = []
+    for bit in range(4):
+        level = supply if code >> bit & 1 else 0
+        lines.append(f"vb{bit} band_drive{bit} 0 dc {level}")
+        lines.append(f"rb{bit} band_drive{bit} band{bit} 1k")
+    return "\n".join(lines)
+
+
+def alter_band(code, supply):
+    """Control lines that set the band sources to a code."""
+    return "\n".join(
+        f"alter vb{bit} dc = {supply if code >> bit & 1 else 0}" for bit in range(4)
+    )
+
+
+def deck(title, code, vtune, supply, temp, start, control, extra=""):
+    return DECK.format(
+        title=title,
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        root=ROOT,
+        temp_line=f".temp {temp}" if temp is not None else "",
+        supply=supply,
+        enable=STARTS[start].format(supply=supply),
+        bands=band_lines(code, supply),
+        vtune=vtune,
+        extra=extra,
+        control=control,
+    )
+
+
+def run(workdir, name, text):
+    """Write a deck into workdir and run ngspice on it in batch mode."""
+    workdir = Path(workdir)
+    spiceinit = workdir / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(SPICEINIT)
+    (workdir / f"{name}.sp").write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=workdir,
+        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+    )
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
+
+
+def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window):
+    """Frequency at the divider input, in a window of each transient, for each tuning voltage."""
+    control = "\n".join([
+        "save v(div_p) v(div_n)",
+        f"foreach point {' '.join(f'{vtune:.2f}' for vtune in vtunes)}",
+        "  alter vtn dc = $point",
+        f"  tran 5p {stop_ns}n 0 5p",
+        f"  wrdata {name}_$point v(div_p) v(div_n)",
+        "end",
+    ])
+    run(workdir, name, deck(title, code, vtunes[0], supply, temp, start, control))
+    result = []
+    for vtune in vtunes:
+        data = measure.read_wrdata(Path(workdir) / f"{name}_{vtune:.2f}")
+        differential = data["v(div_p)"] - data["v(div_n)"]
+        result.append(measure.frequency_hz(data["time"], differential, *window))
+    return result
