@@ -1,4 +1,9 @@
 Sultank operating point against supply, band 8 at 0.9 V tuning
+.include spice/gm_cell.spice
+.include spice/varactor.spice
+.include spice/bank.spice
+.include spice/tail.spice
+.include spice/buffer.spice
 .include spice/inductor.spice
 .include spice/sultank.spice
 

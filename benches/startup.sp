@@ -1,4 +1,9 @@
 Sultank start-up bench, enable edge with seeded tank noise
+.include spice/gm_cell.spice
+.include spice/varactor.spice
+.include spice/bank.spice
+.include spice/tail.spice
+.include spice/buffer.spice
 .include spice/inductor.spice
 .include spice/sultank.spice
 .include benches/divider_input.spice

@@ -45,7 +45,7 @@ xmirror tail mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=336 l=0.5 nf=42 a
 xpsink pgate iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ 10 uA
 xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at ss and 1.52 V
 xpvbn vbn_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 120 uA, so vbn stays stiff against the gm cell's gate coupling
-xsvbn vbn en_b vbn_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 30 mV at 120 uA
+xsvbn vbn en_b vbn_source vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 15 mV at 120 uA
 xpvbuf vbuf_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
 xsvbuf vbuf en_b vbuf_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, stays on while en is low

@@ -14,6 +14,11 @@ ENABLE_S = 2.05e-9  # middle of the enable edge
 DECK = """Sultank {title}
 .include {header}
 .include {netlist}
+.include {root}/spice/gm_cell.spice
+.include {root}/spice/varactor.spice
+.include {root}/spice/bank.spice
+.include {root}/spice/tail.spice
+.include {root}/spice/buffer.spice
 .include {root}/spice/inductor.spice
 .include {root}/spice/sultank.spice
 .include {root}/benches/divider_input.spice
@@ -67,13 +72,16 @@ STARTS = {
 }
 
 
-def band_lines(code, supply):
-    """Band pins through 1 kohm from sources that a control loop can alter."""
+def _levels(code, supply):
     if not 0 <= code <= 15:
         raise ValueError(f"band code {code} is outside 0 to 15")
+    return [supply if code >> bit & 1 else 0 for bit in range(4)]
+
+
+def band_lines(code, supply):
+    """Band pins through 1 kohm from sources that a control loop can alter."""
     lines = []
-    for bit in range(4):
-        level = supply if code >> bit & 1 else 0
+    for bit, level in enumerate(_levels(code, supply)):
         lines.append(f"vb{bit} band_drive{bit} 0 dc {level}")
         lines.append(f"rb{bit} band_drive{bit} band{bit} 1k")
     return "\n".join(lines)
@@ -81,9 +89,7 @@ def band_lines(code, supply):
 
 def alter_band(code, supply):
     """Control lines that set the band sources to a code."""
-    return "\n".join(
-        f"alter vb{bit} dc = {supply if code >> bit & 1 else 0}" for bit in range(4)
-    )
+    return "\n".join(f"alter vb{bit} dc = {level}" for bit, level in enumerate(_levels(code, supply)))
 
 
 def deck(title, code, vtune, supply, temp, start, control, extra=""):

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from sultank.stress import bench_vectors, instance_nets, largest_device_voltage, mos_terminals
+from sultank.stress import (
+    bench_vectors, instance_nets, largest_device_voltage, largest_switch_node_voltage, mos_terminals,
+)
 
 CASE = "tests/cases/stress_bank.spice"
 
@@ -92,3 +94,46 @@ def test_bench_vectors_follow_the_hierarchy():
     assert vector("band0") == "v(b0)"  # a top-level pin, renamed by the testbench
     assert vector("vdd") == "v(vdd)"
     assert vector("vss") is None  # ground
+
+
+def is_switch_node(net):
+    return net in ("a", "b")
+
+
+def switch_waves(on_level):
+    time = np.linspace(0, 1e-9, 201)
+    swing = 0.45 * np.sin(2 * np.pi * 2.44e9 * time)
+    return {
+        "v(a)": -0.1 + swing, "v(b)": -0.1 - swing, "v(on)": np.full_like(time, on_level),
+        "v(off)": np.full_like(time, 1.0), "v(voff)": np.full_like(time, 1.0),
+    }
+
+
+def test_on_switch_gate_against_its_channel_is_left_out():
+    _, devices = mos_terminals(netlist(), "cellpair")
+    voltage, device = largest_switch_node_voltage(devices, switch_waves(1.8), vectors, is_switch_node, 0.9)
+    assert voltage == pytest.approx(1.1 + 0.45, abs=2e-3)  # a to voff in the bias device
+    assert device == "xpb"
+
+
+def test_off_switch_gate_against_its_channel_counts():
+    _, devices = mos_terminals(netlist(), "cellpair")
+    waves = switch_waves(-1.5)
+    voltage, device = largest_switch_node_voltage(devices, waves, vectors, is_switch_node, 0.9)
+    assert voltage == pytest.approx(1.4 + 0.45, abs=2e-3)
+    assert device == "xsw"
+
+
+def test_samples_before_the_first_are_left_out():
+    _, devices = mos_terminals(netlist(), "cellpair")
+    waves = {"v(a)": np.array([3.0, 0.2]), "v(b)": np.array([0.0, 0.1]), "v(on)": np.array([0.0, 0.0]),
+             "v(off)": np.array([0.0, 0.0]), "v(voff)": np.array([0.0, 0.0])}
+    assert largest_device_voltage(devices, waves, vectors)[0] == pytest.approx(3.0)
+    assert largest_device_voltage(devices, waves, vectors, first_sample=1)[0] == pytest.approx(0.2)
+    assert largest_switch_node_voltage(devices, waves, vectors, is_switch_node, 0.9, 1)[0] == pytest.approx(0.2)
+
+
+def test_no_switch_node_fails():
+    _, devices = mos_terminals(netlist(), "cellpair")
+    with pytest.raises(ValueError, match="no device"):
+        largest_switch_node_voltage(devices, switch_waves(1.8), vectors, lambda net: False, 0.9)

@@ -1,0 +1,82 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sultank import bands, macro  # noqa: E402
+
+# Large-signal check point, where the tester also reads
+CHECK_CODE = 8
+CHECK_VTUNE = 0.9
+
+
+def control(supply):
+    lines = [
+        "let omega = 0",
+        f"alter vtn dc = {bands.VTUNE_LOW}",
+    ]
+    for code in bands.CODES:
+        lines.append(macro.alter_band(code, supply))
+        for vtune in (bands.VTUNE_LOW, bands.VTUNE_HIGH):
+            lines += [
+                f"alter vtn dc = {vtune}",
+                f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
+                "let z = v(xdut.tank_p) - v(xdut.tank_n)",
+                "let zr = real(z)",
+                "let zi = imag(z)",
+                f'echo "point {code} {vtune} $&zr $&zi"',
+            ]
+    return "\n".join(lines)
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
+
+    # TANK ADMITTANCE AT THE OPERATING POINT
+    # A 1 A differential probe current gives the tank impedance directly
+    probe = "iprobe xdut.tank_n xdut.tank_p dc 0 ac 1"
+    text = macro.deck("bands bench, 16 bands at both tuning ends", 0, bands.VTUNE_LOW, supply, None,
+                      "dc", control(supply), extra=probe)
+    macro.run(workdir, "bands", text)
+    points = bands.read_points((workdir / "bands.log").read_text())
+
+    frequency = {}
+    for (code, vtune), impedance in points.items():
+        capacitance = bands.tank_capacitance(impedance, bands.PROBE_HZ, inductance, resistance)
+        frequency[code, vtune] = bands.resonance(capacitance, inductance)
+    top = [frequency[code, bands.VTUNE_LOW] for code in bands.CODES]
+    bottom = [frequency[code, bands.VTUNE_HIGH] for code in bands.CODES]
+    for code in bands.CODES:
+        print(f"band{code}_top_ghz = {top[code] / 1e9:.4f}")
+        print(f"band{code}_bottom_ghz = {bottom[code] / 1e9:.4f}")
+    print(f"overlap_pct = {bands.overlap_pct(top, bottom):.2f}")
+
+    # LARGE-SIGNAL SCALE
+    # One transient at the tester's point scales the small-signal frequencies for the coverage estimate
+    (large,) = macro.frequencies(workdir, "check", f"band {CHECK_CODE} transient", CHECK_CODE,
+                                 [CHECK_VTUNE], supply, None, "kick", 45, (30e-9, 45e-9))
+    check = macro.deck("bands bench, small-signal check point", CHECK_CODE, CHECK_VTUNE, supply, None, "dc",
+                       "\n".join([f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
+                                  "let z = v(xdut.tank_p) - v(xdut.tank_n)", "let zr = real(z)",
+                                  "let zi = imag(z)", f'echo "check $&zr $&zi"']), extra=probe)
+    macro.run(workdir, "check_ac", check)
+    small = None
+    for line in (workdir / "check_ac.log").read_text().splitlines():
+        if line.startswith("check "):
+            real, imaginary = (float(field) for field in line.split()[1:3])
+            small = bands.resonance(bands.tank_capacitance(complex(real, imaginary), bands.PROBE_HZ,
+                                                           inductance, resistance), inductance)
+    if small is None:
+        raise RuntimeError("the small-signal check point printed no impedance")
+    scale = large / small
+    print(f"large_signal_scale = {scale:.5f}")
+    margin = bands.coverage_margin_hz([scale * value for value in top], [scale * value for value in bottom])
+    print(f"coverage_estimate_mhz = {margin / 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    main()
