@@ -19,7 +19,10 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * TAIL BYPASS
 * 4 pF is about 16 ohm at 2.44 GHz, well under 1/gm of MN
-xcb1 tail vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcb2 tail vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Four equal MIMs keep the 1997 um2 of the design, because a MIM side may not exceed 30 um
+xcb1 tail vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=20.46
+xcb2 tail vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=20.46
+xcb3 tail vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=20.46
+xcb4 tail vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=20.46
 
 .ends gm_cell
