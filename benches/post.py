@@ -66,22 +66,7 @@ def startup_bench():
     print(f"t90_ns = {settled * 1e9:.2f}")
 
 
-def pushing_bench():
-    window = (70e-9, 100e-9)
-    data = load("pushing.dat")
-    time = data["time"]
-    supplies = []
-    frequencies = []
-    for side in ("a", "b"):
-        differential = data[f"v(out_p_{side})"] - data[f"v(out_n_{side})"]
-        frequencies.append(measure.frequency_hz(time, differential, *window))
-        supplies.append(measure.average(time, data[f"v(vdd_{side})"], *window))
-    pushing = (frequencies[1] - frequencies[0]) / (supplies[1] - supplies[0]) / 1e6
-    print(f"f_ghz = {frequencies[0] / 1e9:.4f}")
-    print(f"mhz_per_v = {abs(pushing):.2f}")
-
-
-BENCHES = {"main": main_bench, "startup": startup_bench, "pushing": pushing_bench}
+BENCHES = {"main": main_bench, "startup": startup_bench}
 
 if __name__ == "__main__":
     BENCHES[sys.argv[1]]()

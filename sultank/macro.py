@@ -140,3 +140,27 @@ def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns
         differential = data["v(div_p)"] - data["v(div_n)"]
         result.append(measure.frequency_hz(data["time"], differential, *window))
     return result
+
+
+# TESTER
+# The part is trimmed once, at the tester's temperature and supply, on the corner's process
+TESTER_TEMP = 27
+TESTER_VDD = 1.8
+TESTER_CODES = (3, 12)
+TESTER_VTUNE = 0.9
+RUN_NS = 45
+WINDOW = (30e-9, 45e-9)
+
+
+def trim_on_tester(workdir):
+    """Reads the two tester bands and returns the readings and the trim procedure's pick."""
+    from . import trim
+
+    readings = []
+    for code in TESTER_CODES:
+        (frequency,) = frequencies(
+            workdir, f"read_{code}", f"tester reading at band {code}", code, [TESTER_VTUNE],
+            TESTER_VDD, TESTER_TEMP, "kick", RUN_NS, WINDOW,
+        )
+        readings.append((code, frequency))
+    return readings, trim.pick_code(readings)
