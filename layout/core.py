@@ -470,7 +470,8 @@ def varactor(layout, devices):
 
 # BANK
 
-XCFIX_SIDE = 20.2  # w and l of xcfix
+XCFIX_SIDE = 18.1  # w and l of xcfix
+UNIT_MIM_SIDE = 6.5  # w and l of every unit MIM
 XCON_SIDE = [5, 7, 10, 14]  # w and l of xcon0 to xcon3
 # Eight segments of 6.66 um extract as l = 50.03. Magic rounds a segment whose half is off its grid.
 SNAKE_SEGMENT = 6.66
@@ -484,15 +485,15 @@ DEVICES.update({
     "pfet_01v8_w1": ("pfet_01v8", {"w": 1, "l": 0.15, "nf": 1, "topc": 0, "botc": 1}),
     "pfet_01v8_lvt_w1_l0p35": ("pfet_01v8_lvt", {"w": 1, "l": 0.35, "nf": 1, "topc": 0, "botc": 1}),
     "res_high_po_0p35_snake": ("res_high_po_0p35", {"l": SNAKE_SEGMENT, "nx": 8, "snake": 1, "guard": 0}),
-    "cap_mim_m3_1_unit": ("cap_mim_m3_1", {"w": 6.35, "l": 6.35}),
+    "cap_mim_m3_1_unit": ("cap_mim_m3_1", {"w": UNIT_MIM_SIDE, "l": UNIT_MIM_SIDE}),
     "cap_mim_m3_1_fixed": ("cap_mim_m3_1", {"w": XCFIX_SIDE, "l": XCFIX_SIDE}),
 })
 DEVICES.update({f"cap_mim_m3_1_on{bit}": ("cap_mim_m3_1", {"w": side, "l": side})
                 for bit, side in enumerate(XCON_SIDE)})
 
-UNIT_WIDTH = 23.77
+UNIT_WIDTH = 24.07
 UNIT_HEIGHT = 12.6
-MIM_X = 4.705  # Magic keeps a capm 1.34 um from the next unit's plate
+MIM_X = 4.63  # Magic keeps a capm 1.34 um from the next unit's plate
 SWITCH_X, SWITCH_Y = 11.885, 8.67  # the unit mirrors about SWITCH_X
 SNAKE_X, SNAKE_Y = 4.305, 8.8
 PLATE_VIA_X = 8.005  # switch node to bottom plate, between capm and the plate's edge
