@@ -755,6 +755,13 @@ def bank(layout, devices):
     for (row, column), (name, bit) in unit_names().items():
         plates[name] = draw_unit(top, devices, column * UNIT_WIDTH, row * UNIT_HEIGHT, bit)
 
+    # Units of one bit are interchangeable, so their switch nodes carry labels that keep the schematic's
+    # names through extraction for the bank stress probes
+    for name, (plate_p, plate_n) in plates.items():
+        if name != "d":
+            label(top, "met2", *plate_p, f"a{name}")
+            label(top, "met2", *plate_n, f"b{name}")
+
     # switch nodes to unit bottom plates, one call for each plate
     via_stack(top, *plates["3_1"][0], "met2", "met3", rows=PLATE_VIA_ROWS)
     via_stack(top, *plates["3_1"][1], "met2", "met3", rows=PLATE_VIA_ROWS)
