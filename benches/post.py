@@ -12,6 +12,7 @@ from sultank import measure, stress  # noqa: E402
 
 ENABLE_S = 2.05e-9  # middle of the enable edge in the decks
 BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
+DISABLED = (0.2e-9, 1.8e-9)
 SWITCH_NODE = re.compile(r"[ab]\d+_\d+")
 
 
@@ -35,6 +36,8 @@ def main_bench():
         swing = measure.peak_amplitude(time, differential, *window)
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"idd_ma = {measure.average(time, data['idd'], *window) * 1e3:.3f}")
+    # en is still low before the edge, so this is the disabled current, the reference's 50 uA included
+    print(f"idd_disabled_ua = {measure.average(time, data['idd'], *DISABLED) * 1e6:.2f}")
 
     # BANK DEVICE VOLTAGE
     # Bank ports map through the top level to the testbench nets, vss being ground
