@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = signoff/sultank.toml signoff/gm_cell.toml signoff/varactor.toml signoff/bank.toml
 CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot slow_hot fast_cold
 
-.PHONY: all main test unit layout signoff crossings clean
+.PHONY: all main test unit layout signoff crossings clean FORCE
 
 all: main
 
@@ -26,13 +26,17 @@ layout:
 signoff: layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# Crossings of the specification's ranges, outside CI; the results go into doc/design_notes.md
-crossings:
+# Crossings of the specification's ranges, outside CI, one run a corner (make -j4 crossings runs four
+# at once); the results go into doc/design_notes.md
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	cat $^
+
+build/crossings/%.txt: FORCE
 	mkdir -p build/crossings
-	status=0; for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/sultank_crossings.toml main op settle bands --corner $$corner --samples 0 \
-	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || { echo "$$corner failed"; status=1; }; \
-	done; cat build/crossings/*.txt; exit $$status
+	$(SIGNOFF) sim crossings/sultank_crossings.toml main op settle bands --corner $* --samples 0 -j 2 \
+	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+FORCE:
 
 clean:
 	rm -rf build

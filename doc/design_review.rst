@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by reading and arithmetic and reported only faults they could show. A second
-reading of the plan against the specification added cases S1 and S2. Each finding below keeps its
-failing case, the fix, and the test or run that covers it. Findings R3, R4 and R7 concern parts
-that are not built yet, so their rows stay on the pending list until the model exists.
+reading of the plan against the specification added cases S1 and S2. The first cut was then read
+and run again as a designer would, and a reviewer who had no part in the revised plan read it
+against the specification, which gave L1 to L9. Each finding below keeps its failing case, the fix,
+and the test or run that covers it. R5 and R7 concern the model, which is not built yet, so their
+rows stay on the pending list until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +32,12 @@ that are not built yet, so their rows stay on the pending list until the model e
      - At the cap-high corner a MIM unit grows about 15% while the MOS fine range does not, and overlap falls to 28 to 32%.
      - high
      - LSB cut to 33 fF, the step held to at most 0.63 of the fine range at slow. A 38 fF step was tried for coverage at fast and dropped, because half a step plus drift then came within 2 MHz of the trim limit at slow.
-     - ``overlap`` with 20 mismatch samples and ``coverage``, pending until the model exists
+     - ``overlap`` with 20 mismatch samples on the bands bench, and ``coverage``, pending until the model exists
    * - R4
      - Rerunning a full model bench for every mismatch sample and every fault pushes CI past an hour.
      - high
      - Mismatch samples only on a light .ac bench (bands), faults aimed at short benches (main at tt).
-     - CI prints its wall time, and the README keeps the time of each bench; pending for the bands bench
+     - CI prints its wall time, and the README keeps the time of each bench
    * - R5
      - Bias noise on vvar and the mirror gate, filtered only above 8 MHz, reaches the carrier as FM at -110 to -114 dBc/Hz.
      - high
@@ -45,7 +47,7 @@ that are not built yet, so their rows stay on the pending list until the model e
      - Off bank switches biased at vdd peak near 2.4 V at the fast corner.
      - medium
      - Off switch nodes sit at voff, about 0.55 vdd.
-     - project goal ``main.bank_vmax_v`` at every corner (still open, see the pending list)
+     - ``bank_switch_node`` at every corner (see L2 and L8)
    * - R7
      - One scalar large-signal correction passes agreement at 0.9 V while the fine range is 3 to 5% off.
      - medium
@@ -66,3 +68,48 @@ that are not built yet, so their rows stay on the pending list until the model e
      - high
      - The slices use L = 1 um, whose large-signal step sits only 0.40 V above vvar at ss and -40 C, with the lowest step centred at 0.5 V. vvar1 stays above ground at every corner.
      - ``kvco_min`` at the slow corner
+   * - L1
+     - In an 800 ns main run at tt, vvar1 to vvar3 sat 0.16 to 0.45 V below their operating levels 770 ns after enable, and band 8 ran 22 MHz below a settled part.
+     - high
+     - Fixed at the cause (L5). The one-shot lasts about 120 ns at tt, the filter switches are 2 um wide, and voff has a stiff divider during the one-shot.
+     - ``settle`` at every corner, bands 0 and 8
+   * - L2
+     - Every kit inverter sees 1.98 V at the fast corner, so a goal of 1.95 V on every pair of bank terminals could never hold there, and it hid the enable step.
+     - medium
+     - Two rows replace the goal. ``bank_stress`` holds every pair of bank terminals to the corner's vdd plus 50 mV after enable. ``bank_switch_node`` holds every pair with a switch node, less an on switch's gate against its own channel, to 1.95 V. The bits now turn on at the end of the one-shot, after the tank has dropped, and stronger drivers and a MIM on each onK hold the switch gates near the rails.
+     - ``bank_stress`` and ``bank_switch_node`` at every corner
+   * - L3
+     - The pushing bench ran band 8, which is 2.23 to 2.50 GHz over the corners, while the row is at 2.44 GHz.
+     - medium
+     - The pushing bench is a command bench that trims from the two tester readings and measures in the picked band.
+     - ``pushing_stretch`` (a stretch row, missed at slow after three recorded attempts)
+   * - L4
+     - Coverage over -40 to 85 C was unverified, with margins of 10 to 20 MHz at the corners' own temperatures.
+     - high
+     - The bands bench prints a coverage estimate, and ``make crossings`` runs it at each process at both temperature ends. The bank was re-centred on the extracted cells (L6).
+     - ``make crossings``, recorded in the design notes; ``coverage`` once the model exists
+   * - L5
+     - With en low the ladder was off and the filters held at 0 V, and the ladder's taps could not charge the follower gates before the one-shot closed.
+     - high
+     - The ladder, the followers, the filters and the pfet bias stay on while en is low, and series switches turn off the vbn and vbuf legs. The macro draws about 100 uA with en low, the reference's 50 uA included.
+     - ``settle``
+   * - L6
+     - A dummy unit across the tank and the extracted bottom plates would use up the slow corner's top margin.
+     - high
+     - The dummy has every terminal on vss. After the first extraction moved every band down by about 7%, the unit MIMs went from 6.35 to 6.5 um and the fixed MIM from 20.2 to 18.1 um.
+     - coverage estimate of the bands bench at each process and temperature end (``make crossings``), ``coverage`` once the model exists
+   * - L7
+     - At enable each off node drops about 0.7 V and refills from voff, and band 0 has 30 off nodes, so a fix checked at band 8 alone could leave band 0 outside 2 MHz.
+     - medium
+     - ``settle`` runs bands 0 and 8. voff has a stiff divider during the one-shot, and the unit bias resistors are 50 kohm.
+     - ``settle`` (band 0 is the worst band at every corner)
+   * - L8
+     - The tank-driven stress figure counted pairs held at vdd by the drivers, such as a driver pfet's gate against its source.
+     - medium
+     - ``bank_switch_node`` takes only pairs that include a unit's switch node, and leaves out an on switch's gate against its own channel while that gate is high.
+     - ``bank_switch_node`` at every corner
+   * - L9
+     - The n-side unit MIMs were written with tank_n second, so half the bottom plates sat on tank_n against the layout plan.
+     - medium
+     - The n-side MIMs are written tank_n first, so both bottom plates of a unit sit on its switch nodes.
+     - ``lvs`` on the bank

@@ -18,9 +18,11 @@ xdrv0n on0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 xdrv0p on0 band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcon0 on0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the gate-channel capacitance of the bit's switches
 * The bias inverter runs from voff so that an off switch sits near 1.0 V. Biased at vdd its nodes would peak near 2.4 V.
+* Its devices scale with the bit's units, so that the off nodes refill inside the one-shot after the tank's drop at
+* enable. A 1 um pull-up for all 16 nodes of bit 3 left band 0 4.4 MHz low 170 ns after enable at ss with low RC.
 * The pull-up is an lvt device because voff is its only gate drive, about 0.9 V at the slow corner
-xbias0n bias0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias0p bias0 on0 voff voff sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias0n bias0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias0p bias0 on0 voff voff sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0 UNITS
 * Both MIMs have their bottom plate on the switch node, so the bottom-plate capacitance is the same in every unit
@@ -40,8 +42,8 @@ xnand1q band1_b bank_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xdrv1n on1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdrv1p on1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcon1 on1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-xbias1n bias1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias1p bias1 on1 voff voff sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias1n bias1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias1p bias1 on1 voff voff sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIT 1 UNITS
 xcp1_1 tank_p a1_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
@@ -63,8 +65,8 @@ xnand2q band2_b bank_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xdrv2n on2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdrv2p on2 band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcon2 on2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
-xbias2n bias2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias2p bias2 on2 voff voff sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias2n bias2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias2p bias2 on2 voff voff sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * BIT 2 UNITS
 xcp2_1 tank_p a2_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
@@ -96,8 +98,8 @@ xnand3q band3_b bank_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xdrv3n on3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdrv3p on3 band3_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcon3 on3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
-xbias3n bias3 on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias3p bias3 on3 voff voff sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias3n bias3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias3p bias3 on3 voff voff sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * BIT 3 UNITS
 xcp3_1 tank_p a3_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5

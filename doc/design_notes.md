@@ -27,6 +27,31 @@ buffer that were run outside the project while sizing them; those decks are not 
   BSIM parameter check (negative Dsub and Vsat) in a plain ngspice run. The follower sinks use
   0.5 um by 4 um.
 
+## Enable settling
+
+- **vvar and voff far from their operating point after enable.** In the first cut the ladder was off
+  and the filters were held at 0 V while en was low. At enable the ladder had to charge the follower
+  gates through up to 168 kohm, which takes 100 to 300 ns, and the one-shot closed after about 75 ns,
+  so band 8 ran about 22 MHz low for microseconds. The ladder, followers and filters now stay biased
+  while en is low. The settle bench then gave -3.5 MHz at band 0 at tt.
+- **vbn late by 20 ns.** pgate was pulled to vdd while en was low, and its 10 uA needed 20 ns to pull
+  the 24 um vbn leg down, so MN turned on and the tank dropped only 25 to 40 ns after enable, late in
+  the one-shot. pgate now stays biased, and series pfet switches turn the vbn and vbuf legs off. The
+  vbn switch is 16 um, because 8 um cost 30 mV of the stack's headroom at slow.
+- **vvar not back inside the one-shot.** The boost followers' switch-on kicks the ladder by up to
+  0.17 V, and the tank's drop pulls each vvar down by about 85 mV through the x nodes. Through a
+  0.42 um filter switch vvar3 came back with about 40 ns, and was still 16 to 25 mV low when the
+  one-shot ended. The filter switches are 2 um, and the one-shot lasts about 120 ns at tt (1.15 pF),
+  and longer at slow.
+- **Off nodes refilling from voff.** Each off node drops about 0.6 V at enable and refills through its
+  bias resistor from voff, whose 89 kohm divider alone gives a time constant near 380 ns with 30 off
+  nodes. During the one-shot a divider of 2.9 and 3.8 kohm with switches holds voff, and the unit bias
+  resistors are 50 kohm instead of 150 kohm, at a cost of about 1% of the swing at tt.
+- With these, the settle bench gives 0.32, 1.54 and 0.32 MHz at tt, slow and fast on the schematic
+  (settle, signoff sim, 21 December), band 0 being the worst band at each corner.
+- The macro now draws about 100 uA with en low, the reference's 50 uA included, against 55 uA in the
+  first cut (main, idd_disabled_ua).
+
 ## Bank
 
 - **Off units latched low after enable.** With voff gated by en, the off switch nodes started at 0 V
@@ -37,10 +62,16 @@ buffer that were run outside the project while sizing them; those decks are not 
   a divider of 0.55 vdd that stays on when en is low (5 uA), with 1 pF of decoupling, and the
   pull-ups are pfet_01v8_lvt. Off nodes sit at 0.77 V 120 ns after enable and at voff from a settled
   start (main, tt).
-- **On switch gate at vdd.** The largest voltage across a bank device is 2.31 V at the fast corner
-  (main, fast), against the project's goal of 1.95 V. An on switch's gate sees vdd, which is 1.98 V
-  there, and for about 30 ns after enable the tank's drop pulls the on-unit nodes to -0.33 V. The
-  tank-driven part alone stays under 1.4 V. This stays open on the pending list.
+- **On switch gate at vdd.** The first cut's bank stress goal of 1.95 V on every pair failed at
+  2.31 V at the fast corner, because an on switch's gate sees vdd (1.98 V there) and the tank's drop
+  at enable pulled the on-unit nodes to -0.33 V for about 30 ns. The goal is now two rows of our own
+  (see the design review, L2 and L8). Gating the bits with en alone was not enough. The on-unit nodes
+  discharged from voff through 50 kohm in about 10 ns and were then pulled to -0.1 V by the drop,
+  1.91 V from their own gate (main, tt, schematic). The bits now turn on when the one-shot ends
+  (bank_en from the tail block), after the tank has dropped. The switch gates also rippled 30 mV above
+  vdd from the channels' coupling, and the NAND's output was kicked 80 mV above vdd by its input edge.
+  Drivers of 8 and 4 um and a MIM on each onK of about the bit's gate-channel capacitance bring the
+  margin to 16 mV or more at every corner on the extracted cells (main, signoff sim, 21 December).
 - **Unit sizing.** A 40 um switch gives about 17 ohm on, so the unit Q stays above 55 at every corner,
   and the off capacitance of 9 fF per unit puts the bank at band 7 near 370 fF instead of the 250 fF
   planned.
@@ -68,16 +99,21 @@ buffer that were run outside the project while sizing them; those decks are not 
   capacitance. The x resistors are 22 to 25 kohm.
 - **Q against settling.** A large MIM-to-device ratio with 23 kohm gave a Q of 32 at 0.3 V. The MIM is
   now about 1.2 times the device's off capacitance, and Q stays at 49 or more.
-- **vvar after enable.** The tank's drop at enable draws charge out of the vvar filters through the x
-  nodes, and the filters recover with their 2.2 us time constant once the one-shot has ended. In the
-  main bench at tt, vvar1 is still near 0 V 150 ns after enable, and band 8 runs at 2.361 GHz against
-  about 2.386 GHz for a settled part (tuning, tt, by the fit), so the frequency keeps drifting for a
-  few microseconds. The tuning bench starts from a settled part and does not see this. Still open.
-
-- **Supply pushing at slow.** The pushing bench gives 27.3 MHz/V at slow against the stretch goal of
-  15 MHz/V (2.97 at tt, 6.09 at fast). The ladder's top tap sits near 1.35 V, so its pfet current
-  source has too little headroom at 1.62 V, and vvar1 to vvar3 moved by 22, 43 and 59 mV when the
-  supply went from 1.62 to 1.72 V (operating point at slow). Still open.
+- **Supply pushing at slow.** Measured in the trimmed band (band 2 at slow), the first cut gave
+  44.4 MHz/V against the stretch goal of 15 MHz/V (pushing, slow, schematic). The ladder's top tap
+  sits near 1.35 to 1.44 V at ss and -40 C, so its pfet source has 0.2 to 0.27 V of headroom at
+  1.62 V, and the tap followed vdd by 0.69 V/V. Three attempts, all at slow on the schematic:
+  1. An L = 2 um source of the same W/L, with its own diode: 43.0 MHz/V. Its current rose to 10.5 uA,
+     which raised the tap and left even less headroom.
+  2. The same with the source scaled to 0.875 of the diode: 40.8 MHz/V. The tap still followed vdd by
+     0.66 V/V.
+  3. A 70 um by 2 um source and an 80 um by 2 um diode, so the source sits in weak inversion and needs
+     about 0.1 V: 31.6 MHz/V, with the tap following vdd by 0.51 V/V. This one is kept, because it also
+     restores the ladder current at slow, where the first cut's source was in triode.
+  The row stays missed. The top step has to sit near 1.3 V of vtune, so the reference at the top of
+  the ladder needs about 1.4 V, and no current source keeps a high output resistance in the 0.2 V
+  left at 1.62 V. The rest of the pushing comes from voff (0.555 vdd) and the tank's common mode,
+  which follows vdd through MP.
 
 ## Buffer
 
