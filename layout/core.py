@@ -473,6 +473,8 @@ def varactor(layout, devices):
 XCFIX_SIDE = 18.1  # w and l of xcfix
 UNIT_MIM_SIDE = 6.5  # w and l of every unit MIM
 XCON_SIDE = [5, 7, 10, 14]  # w and l of xcon0 to xcon3
+XBIAS_N_W = [0.5, 1, 2, 4]  # w of xbias0n to xbias3n
+XBIAS_P_FINGERS = [(2, 1), (4, 1), (4, 2), (4, 4)]  # finger w and nf of xbias0p to xbias3p
 # Eight segments of 6.66 um extract as l = 50.03. Magic rounds a segment whose half is off its grid.
 SNAKE_SEGMENT = 6.66
 
@@ -480,16 +482,18 @@ DEVICES.update({
     "nfet_01v8_w5_nf8": ("nfet_01v8", {"w": 5, "l": 0.15, "nf": 8}),
     "nfet_01v8_w2_nf2": ("nfet_01v8", {"w": 2, "l": 0.15, "nf": 2}),
     "nfet_01v8_w0p84": ("nfet_01v8", {"w": 0.84, "l": 0.15, "nf": 1, "topc": 1, "botc": 0}),
-    "nfet_01v8_w0p42": ("nfet_01v8", {"w": 0.42, "l": 0.15, "nf": 1, "topc": 1, "botc": 0}),
     "pfet_01v8_w4_nf2": ("pfet_01v8", {"w": 4, "l": 0.15, "nf": 2}),
     "pfet_01v8_w1": ("pfet_01v8", {"w": 1, "l": 0.15, "nf": 1, "topc": 0, "botc": 1}),
-    "pfet_01v8_lvt_w1_l0p35": ("pfet_01v8_lvt", {"w": 1, "l": 0.35, "nf": 1, "topc": 0, "botc": 1}),
     "res_high_po_0p35_snake": ("res_high_po_0p35", {"l": SNAKE_SEGMENT, "nx": 8, "snake": 1, "guard": 0}),
     "cap_mim_m3_1_unit": ("cap_mim_m3_1", {"w": UNIT_MIM_SIDE, "l": UNIT_MIM_SIDE}),
     "cap_mim_m3_1_fixed": ("cap_mim_m3_1", {"w": XCFIX_SIDE, "l": XCFIX_SIDE}),
 })
 DEVICES.update({f"cap_mim_m3_1_on{bit}": ("cap_mim_m3_1", {"w": side, "l": side})
                 for bit, side in enumerate(XCON_SIDE)})
+DEVICES.update({f"nfet_01v8_bias{bit}": ("nfet_01v8", {"w": w, "l": 0.15, "nf": 1, "topc": 1, "botc": 0})
+                for bit, w in enumerate(XBIAS_N_W)})
+DEVICES.update({f"pfet_01v8_lvt_bias{bit}": ("pfet_01v8_lvt", {"w": w, "l": 0.35, "nf": nf, "topc": 0, "botc": 1})
+                for bit, (w, nf) in enumerate(XBIAS_P_FINGERS)})
 
 UNIT_WIDTH = 24.07
 UNIT_HEIGHT = 12.6
@@ -634,17 +638,21 @@ def draw_unit(top, devices, x0, y0, bit):
 
 def draw_driver(top, devices, x0, y0, bit):
     # NAND of band and bank_en, the switch driver and the bias inverter from voff, in four columns
-    columns = [1.4, 4.8, 8.45, 12.2]
-    n_row, p_row = 2.6, 8.0
+    nfets = ["nfet_01v8_w0p84", "nfet_01v8_w0p84", "nfet_01v8_w2_nf2", f"nfet_01v8_bias{bit}"]
+    pfets = ["pfet_01v8_w1", "pfet_01v8_w1", "pfet_01v8_w4_nf2", f"pfet_01v8_lvt_bias{bit}"]
+
+    # The bias pair grows to the right of a fixed well edge, 1.27 um from the driver's vdd well.
+    # Its nfet sits lower than the others, so that the 4 um nfet of bit 3 clears the pfet's well.
+    bias_well = 11.045
+    columns = [1.4, 4.8, 8.45, bias_well - devices[pfets[3]].dbbox().left]
+    n_rows, p_row = [2.6, 2.6, 2.6, 1.8], 8.0
     y_vss, y_m1, y_m2, y_vdd, y_voff = 0.45, 5.1, 6.0, 11.6, 12.3
     x_bkb, x_on, x_bias, x_edge = 6.5, 10.4, 13.8, 14.8
     on, bias = f"on{bit}", f"bias{bit}"
 
     # NAND pair (bank_en, band), driver, bias inverter
-    nfets = ["nfet_01v8_w0p84", "nfet_01v8_w0p84", "nfet_01v8_w2_nf2", "nfet_01v8_w0p42"]
-    pfets = ["pfet_01v8_w1", "pfet_01v8_w1", "pfet_01v8_w4_nf2", "pfet_01v8_lvt_w1_l0p35"]
     n_pins, p_pins, places = [], [], []
-    for index, (x, n_name, p_name) in enumerate(zip(columns, nfets, pfets)):
+    for index, (x, n_row, n_name, p_name) in enumerate(zip(columns, n_rows, nfets, pfets)):
         trans_n = place(top, devices[n_name], x0 + x, y0 + n_row)
         # mirrored so that its lower gate contact sits under the nfet's upper one
         trans_p = place(top, devices[p_name], x0 + x, y0 + p_row, mirror=index == 2)
@@ -666,12 +674,20 @@ def draw_driver(top, devices, x0, y0, bit):
         else:
             box(top, "met1", spare.left, spare.bottom, spare.right, spare.top + 0.1)
 
+    # gate contacts of the bias pfet joined
+    gates = p_pins[3][1]
+    box(top, "met1", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
+
     # sources on the supply tied to their own ring in li
     for stripes, _, ring in n_pins[0:1] + n_pins[2:] + p_pins:
-        for stripe in (stripes[0], stripes[-1]) if len(stripes) == 3 else (stripes[0],):
+        for stripe in (stripes[0], stripes[-1]) if len(stripes) > 2 else (stripes[0],):
             y = stripe.center().y
             x_ring = ring.left if stripe is stripes[0] else ring.right
             box(top, "li", x_ring, y - 0.1, stripe.center().x, y + 0.1)
+        # inner sources up to the top of the ring, away from the gate contacts
+        for stripe in stripes[2:-1:2]:
+            x = stripe.center().x
+            box(top, "li", x - 0.085, stripe.center().y, x + 0.085, ring.top)
 
     # rings to their rails
     rails = [y_vss] * 4 + [y_vdd] * 3 + [y_voff]
@@ -695,9 +711,10 @@ def draw_driver(top, devices, x0, y0, bit):
     drain(n_stripes[0][1], n_stripes[1][0].center().x + 0.16, -0.25)
     drain(n_stripes[1][0], offset=-0.25)
     drain(p_stripes[1][1])
+    bias_drains = [drain(stripe, x0 + x_bias + 0.25) for stripe in p_stripes[3][1::2]]
     links = {x_bkb: [drain(n_stripes[1][1], x0 + x_bkb + 0.25, 0.25), drain(p_stripes[0][1], x0 + x_bkb + 0.25)],
              x_on: [drain(n_stripes[2][1], x0 + x_on + 0.25), drain(p_stripes[2][1], x0 + x_on + 0.25)],
-             x_bias: [drain(n_stripes[3][1], x0 + x_bias + 0.25), drain(p_stripes[3][1], x0 + x_bias + 0.25)]}
+             x_bias: [drain(n_stripes[3][1], x0 + x_bias + 0.25), bias_drains[0]]}
 
     # gate links between the rows
     for (_, n_gates, _), (_, p_gates, _) in zip(n_pins, p_pins):

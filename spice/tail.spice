@@ -48,6 +48,9 @@ xpvbn vbn_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3
 xsvbn vbn en_b vbn_source vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 15 mV at 120 uA
 xpvbuf vbuf_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
 xsvbuf vbuf en_b vbuf_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The ladder's source stays in the diode's moderate inversion. A weak-inversion source of 70 um by 2 um cut the
+* pushing at slow, but its high output resistance slowed the ladder's recovery from the enable kick
+xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, stays on while en is low
 
 * VBN REPLICA
 xreplica vbn vbn replica_source vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MN over 16, one of its fingers at half width
@@ -75,11 +78,6 @@ xrofffast voff voff_bottom vss sky130_fd_pr__res_high_po w=0.35 l=3.8 $ 3.8 kohm
 xofffastn voff_bottom fast vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 170 ohm on
 
 * VARACTOR LADDER
-* The ladder's source has its own L = 2 um diode, because with L = 0.5 um its output resistance let the top
-* tap follow vdd by 0.69 V/V at ss and -40 C, where it has only 0.27 V of headroom
-xlsink lgate iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ 10 uA
-xldiode lgate lgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xpladder ladder3 lgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=2 nf=7 ad=10.15 as=11.6 pd=74.58 ps=84.64 $ 8.75 uA, stays on while en is low
 * The ladder, followers and filters stay biased while en is low, so vvar1 to vvar3 start at their
 * operating levels. Charging the follower gates from 0 V took 100 to 300 ns, longer than the one-shot.
 xrladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=41.4 $ taps at 0.714, 1.123 and 1.50 V for the 8.9 uA the pfet gives
