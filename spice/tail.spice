@@ -48,8 +48,8 @@ xpvbn vbn_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=12 ad=3
 xsvbn vbn en_b vbn_source vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 15 mV at 120 uA
 xpvbuf vbuf_source pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA, charges the buffer gates in time
 xsvbuf vbuf en_b vbuf_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The ladder's source stays in the diode's moderate inversion. A weak-inversion source of 70 um by 2 um cut the
-* pushing at slow, but its high output resistance slowed the ladder's recovery from the enable kick
+* The ladder's source shares pgate. A 70 um by 2 um source in weak inversion cut the pushing at slow, but at the
+* fast corner it left the top tap 45 mV low through the one-shot after enable, and band 0 2 MHz off at 170 ns
 xpladder ladder3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, stays on while en is low
 
 * VBN REPLICA
