@@ -47,10 +47,17 @@ buffer that were run outside the project while sizing them; those decks are not 
   bias resistor from voff, whose 89 kohm divider alone gives a time constant near 380 ns with 30 off
   nodes. During the one-shot a divider of 2.9 and 3.8 kohm with switches holds voff, and the unit bias
   resistors are 50 kohm instead of 150 kohm, at a cost of about 1% of the swing at tt.
-- With these, the settle bench gives 0.32, 1.54 and 0.32 MHz at tt, slow and fast on the schematic
-  (settle, signoff sim, 21 December), band 0 being the worst band at each corner.
-- The macro now draws about 100 uA with en low, the reference's 50 uA included, against 55 uA in the
-  first cut (main, idd_disabled_ua).
+- **Bias inverters too weak for the off nodes.** With extraction, the crossing of ss devices with low
+  resistors and capacitors gave 2.6 MHz at band 0 (make crossings, first run). Its one-shot is the
+  shortest, and each bit's off nodes refilled through one 1 um lvt pull-up, 16 nodes on it for bit 3.
+  The bias inverters now scale with the bit's units (pull-ups of 2 to 16 um), which brought that case
+  from 4.4 to 1.4 MHz on the schematic (settle, signoff sim --schematic).
+- **Boost held on while disabled.** One attempt ran the varactor boost while en was low, so that enable
+  would not kick the ladder. It made every corner worse on the extracted cells (2.2 MHz at tt and
+  4.0 MHz at ss with low resistors and capacitors) and was taken out.
+- The settle figures of the final circuit are in the README's results and in the crossings below.
+- With en low the macro now draws the reference's 50 uA and about 38 uA more at tt (main,
+  idd_disabled_ua), where the first cut drew about 5 uA more.
 
 ## Bank
 
@@ -108,12 +115,71 @@ buffer that were run outside the project while sizing them; those decks are not 
   2. The same with the source scaled to 0.875 of the diode: 40.8 MHz/V. The tap still followed vdd by
      0.66 V/V.
   3. A 70 um by 2 um source and an 80 um by 2 um diode, so the source sits in weak inversion and needs
-     about 0.1 V: 31.6 MHz/V, with the tap following vdd by 0.51 V/V. This one is kept, because it also
-     restores the ladder current at slow, where the first cut's source was in triode.
+     about 0.1 V: 31.6 MHz/V, with the tap following vdd by 0.51 V/V. It was taken out again, because
+     at the fast corner it left the top tap up to 45 mV low through the one-shot after enable, and the
+     settle bench gave 2.15 MHz at fast against 0.23 MHz with the first cut's source (schematic).
   The row stays missed. The top step has to sit near 1.3 V of vtune, so the reference at the top of
   the ladder needs about 1.4 V, and no current source keeps a high output resistance in the 0.2 V
   left at 1.62 V. The rest of the pushing comes from voff (0.555 vdd) and the tank's common mode,
   which follows vdd through MP.
+
+## Layout and extraction
+
+The three drawn cells come from layout/core.py (make layout), with the devices from Magic's own
+generators and all placement and wiring in the script.
+
+| cell | size | extracted wiring | layout-driven changes to the schematic |
+|---|---|---|---|
+| gm_cell | 53.33 x 59.42 um | 342 fF | the tail bypass is four MIMs of 24.4 x 20.46 um, because a MIM side may not exceed 30 um |
+| varactor | 83.92 x 28.04 um | 190 fF | fingers of 4.47 and 3.99 um (71.52 and 63.84 um in all), because Magic draws fingers in 10 nm steps |
+| bank | 158.33 x 58.11 um | 1174 fF | bias resistors of l = 50.03 um, which is what extraction returns for the drawn snake |
+
+- **Every band 7% low after extraction.** The first extraction moved band 0 at slow from 2.596 to
+  2.419 GHz small-signal (bands, signoff sim, slow). Magic adds the coupling between the plates around
+  each MIM on top of the kit's own model, about 4.5% of every MIM (36.5 fF across the fixed MIM alone),
+  and each bank unit carries 8.3 fF from a to b across its switch, mostly from the switch's own
+  interleaved source and drain stripes, which adds to every off unit. The gm cell's straps and MP's
+  strips add 67 fF on tank_p and 35 fF on tank_n against the 13 and 8 fF estimated. By the bands
+  bench's estimate at each process and temperature end, the top margin at slow and 85 C fell to
+  -142 MHz. A smaller fixed MIM alone balanced the two ends at only 13 and 6 MHz, because the off
+  capacitance had also shrunk the coarse range. The unit MIMs went from 6.35 to 6.5 um and the fixed
+  MIM from 20.2 to 18.1 um, which gave at least 21 MHz at every end with a nominal overlap of 35.6%
+  or more (bands, signoff sim at the seven ends, extracted, before the last changes to the tail and
+  bias inverters; the crossings below have the final figures).
+- **Switch node names lost in extraction.** The units of one bit are interchangeable, so netgen's
+  match left their switch nodes unnamed and the bank stress probes found no vectors. Each switch node
+  now carries a label of its schematic name on met2.
+- **Planted layout fault.** Leaving out the via between b2_3 and its MIM's bottom plate floats that
+  plate, and the bank's LVS fails on it.
+
+## Crossings
+
+`make crossings` runs main, op, settle and bands at the crossings of the specification's ranges, on
+the extracted cells, outside CI. The table is from its run of 22 December 2026 on the final circuit.
+The last four rows are each process's other temperature end, for the coverage estimate, and
+coverage over -40 to 85 C also counts each corner's own run in the README. Every case holds every
+row that main, op and settle print. The overlap is nominal (no mismatch samples here).
+
+| crossing | swing (mV) | supply (mA) | headroom (mV) | settle (MHz) | bank_stress (mV) | bank_switch_node (V) | overlap (%) | coverage estimate (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 1604 | 3.208 | 440 | 0.373 | 24.9 | 1.743 | 40.46 | 146.8 |
+| ff, 85 C, 1.62 V | 1136 | 2.906 | 281 | 0.015 | 32.3 | 1.434 | 39.92 | 143.8 |
+| ff, 85 C, 1.98 V, R and C high | 1431 | 3.201 | 544 | 0.023 | 34.1 | 1.699 | 32.60 | 39.8 |
+| ss, -40 C, 1.62 V, R and C low | 1247 | 2.866 | 171 | 0.437 | 17.3 | 1.498 | 37.95 | 20.4 |
+| tt, -40 C, 1.8 V | 1480 | 3.077 | 351 | 0.18 | 23.7 | 1.63 | 42.70 | 152.0 |
+| tt, 85 C, 1.8 V | 1234 | 3.007 | 371 | 0.03 | 29.9 | 1.564 | 37.65 | 137.1 |
+| ss, 85 C, 1.62 V, R and C high | 1056 | 2.802 | 223 | 0.031 | 26.5 | 1.444 | 36.16 | 19.1 |
+| ff, -40 C, 1.98 V, R and C low | 1630 | 3.376 | 464 | 0.566 | 31.1 | 1.724 | 43.71 | 25.3 |
+
+
+- The smallest coverage estimate is 19.1 MHz, at ss, 1.62 V and 85 C with resistors and capacitors
+  high, at the top of band 0. It is the bands bench's small-signal frequencies times one large-signal
+  scale from a transient at band 8 and 0.9 V, so it is an estimate until the model confirms it.
+- The least nominal overlap is 32.6%, at ff, 1.98 V and 85 C with resistors and capacitors high,
+  where the MIMs are large and the varactor's fine range is small. That case is not one of the
+  overlap row's corners, and it leaves little room for mismatch.
+- A first run of the crossings, before the bias inverters were resized, missed settle at ss with
+  resistors and capacitors low (2.6 MHz), which led to the resizing in Enable settling.
 
 ## Buffer
 
