@@ -12,22 +12,25 @@ CHECK_CODE = 8
 CHECK_VTUNE = 0.9
 
 
-def control(supply):
-    lines = [
-        "let omega = 0",
-        f"alter vtn dc = {bands.VTUNE_LOW}",
+def probe(code, vtune):
+    return [
+        f"alter vtn dc = {vtune}",
+        f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
+        "let z = v(xdut.tank_p) - v(xdut.tank_n)",
+        "let zr = real(z)",
+        "let zi = imag(z)",
+        f'echo "point {code} {vtune} $&zr $&zi"',
     ]
+
+
+def control(supply):
+    lines = []
     for code in bands.CODES:
         lines.append(macro.alter_band(code, supply))
         for vtune in (bands.VTUNE_LOW, bands.VTUNE_HIGH):
-            lines += [
-                f"alter vtn dc = {vtune}",
-                f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
-                "let z = v(xdut.tank_p) - v(xdut.tank_n)",
-                "let zr = real(z)",
-                "let zi = imag(z)",
-                f'echo "point {code} {vtune} $&zr $&zi"',
-            ]
+            lines += probe(code, vtune)
+    lines.append(macro.alter_band(CHECK_CODE, supply))
+    lines += probe(CHECK_CODE, CHECK_VTUNE)
     return "\n".join(lines)
 
 
@@ -57,22 +60,11 @@ def main():
 
     # LARGE-SIGNAL SCALE
     # One transient at the tester's point scales the small-signal frequencies for the coverage estimate
+    if (CHECK_CODE, CHECK_VTUNE) not in frequency:
+        raise RuntimeError(f"the bands run printed no point at band {CHECK_CODE} and {CHECK_VTUNE} V")
     (large,) = macro.frequencies(workdir, "check", f"band {CHECK_CODE} transient", CHECK_CODE,
-                                 [CHECK_VTUNE], supply, None, "kick", 45, (30e-9, 45e-9))
-    check = macro.deck("bands bench, small-signal check point", CHECK_CODE, CHECK_VTUNE, supply, None, "dc",
-                       "\n".join([f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
-                                  "let z = v(xdut.tank_p) - v(xdut.tank_n)", "let zr = real(z)",
-                                  "let zi = imag(z)", f'echo "check $&zr $&zi"']), extra=probe)
-    macro.run(workdir, "check_ac", check)
-    small = None
-    for line in (workdir / "check_ac.log").read_text().splitlines():
-        if line.startswith("check "):
-            real, imaginary = (float(field) for field in line.split()[1:3])
-            small = bands.resonance(bands.tank_capacitance(complex(real, imaginary), bands.PROBE_HZ,
-                                                           inductance, resistance), inductance)
-    if small is None:
-        raise RuntimeError("the small-signal check point printed no impedance")
-    scale = large / small
+                                 [CHECK_VTUNE], supply, None, "kick", macro.RUN_NS, macro.WINDOW)
+    scale = large / frequency[CHECK_CODE, CHECK_VTUNE]
     print(f"large_signal_scale = {scale:.5f}")
     margin = bands.coverage_margin_hz([scale * value for value in top], [scale * value for value in bottom])
     print(f"coverage_estimate_mhz = {margin / 1e6:.1f}")

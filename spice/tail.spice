@@ -71,7 +71,7 @@ xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds voff while the 
 * VOFF FAST CHARGE
 * The tank's drop at enable pulls up to 30 off switch nodes down by about 0.6 V, and the 89 kohm divider
 * alone refills them with a time constant near 380 ns. During the one-shot a divider 25 times stiffer
-* does it in about 15 ns. Switch resistance is counted in each arm so that both dividers give 0.555 vdd.
+* holds voff while they refill. Switch resistance is counted in each arm so that both dividers give 0.555 vdd.
 xofffastp voff_top fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 250 ohm on
 xrofffasttop voff_top voff vss sky130_fd_pr__res_high_po w=0.35 l=2.9 $ 2.9 kohm
 xrofffast voff voff_bottom vss sky130_fd_pr__res_high_po w=0.35 l=3.8 $ 3.8 kohm
@@ -116,7 +116,8 @@ xrvar3 follow3 vvar3 vss sky130_fd_pr__res_high_po w=0.35 l=1400
 xcvar1 vvar1 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcvar2 vvar2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcvar3 vvar3 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* 2 um switches bring vvar back within the one-shot after the tank drop at enable (about 15 ns against 40 ns for 0.42 um)
+* 2 um switches bring vvar back within the one-shot after the tank drop at enable. With 0.42 um ones vvar3
+* was still 16 to 25 mV low when the one-shot ended
 xsvar1 follow1 fast vvar1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsvar2 follow2 fast vvar2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsvar3 follow3 fast vvar3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

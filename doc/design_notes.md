@@ -56,6 +56,8 @@ buffer that were run outside the project while sizing them; those decks are not 
   would not kick the ladder. It made every corner worse on the extracted cells (2.2 MHz at tt and
   4.0 MHz at ss with low resistors and capacitors) and was taken out.
 - The settle figures of the final circuit are in the README's results and in the crossings below.
+- The main bench now runs for 200 ns and measures from 170 to 200 ns, because the bits turn on only
+  when the one-shot ends, 120 ns or more after enable.
 - With en low the macro now draws the reference's 50 uA and about 38 uA more at tt (main,
   idd_disabled_ua), where the first cut drew about 5 uA more.
 
