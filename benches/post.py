@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from sultank import measure, stress  # noqa: E402
+from sultank.macro import ENABLE_S  # noqa: E402
 
-ENABLE_S = 2.05e-9  # middle of the enable edge in the decks
 BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
 DISABLED = (0.2e-9, 1.8e-9)
 SWITCH_NODE = re.compile(r"[ab]\d+_\d+")

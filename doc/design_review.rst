@@ -91,7 +91,7 @@ rows stay on the pending list until it exists.
    * - L5
      - With en low the ladder was off and the filters held at 0 V, and the ladder's taps could not charge the follower gates before the one-shot closed.
      - high
-     - The ladder, the followers, the filters and the pfet bias stay on while en is low, and series switches turn off the vbn and vbuf legs. The macro draws about 100 uA with en low, the reference's 50 uA included.
+     - The ladder, the followers, the filters and the pfet bias stay on while en is low, and series switches turn off the vbn and vbuf legs. The macro draws 76.7 uA with en low at tt, the reference's 50 uA included.
      - ``settle``
    * - L6
      - A dummy unit across the tank and the extracted bottom plates would use up the slow corner's top margin.

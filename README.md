@@ -4,7 +4,9 @@ Sultank is a trimmed 2.4 GHz LC VCO hard macro for the PLL of a Bluetooth Low En
 SKY130. A current-reuse cross-connected pair (one pfet_01v8 and one nfet_01v8_lvt carrying the same
 current) gives the negative conductance of an NMOS pair at about half the current. A 4-bit binary
 bank of MIM capacitors selects one of 16 bands, three inversion-mode varactor slices tune within a
-band, and the production trim reads two frequencies on the tester and picks the band.
+band, and the production trim reads two frequencies on the tester and picks the band. The gm cell,
+the varactor and the bank are drawn, and every row below that names them runs on their extracted
+netlists. The tail and bias block and the buffer stay schematic, with estimated wire loads.
 
 ```
  vdd ──┬─────────────────────────────────────────────── vdd
@@ -23,49 +25,80 @@ tank_n ●──┼──────────┴─────────�
 
 ## Results
 
-Figures from `signoff run signoff/sultank.toml` on schematic transistors with estimated wire loads
-(full run of 21 December 2026 on eight cores, 5 minutes). Nothing is drawn or extracted yet, and the
-model does not exist yet, so the model rows have no figure.
+Figures from the CI run of 22 December 2026 on this tree (`make test` on eight cores, 1234 s of
+wall time): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only the pending list
+open, and on the three drawn cells' configurations, which each end SIGNOFF PASS. In sultank.toml the
+gm cell, the varactor and the bank are their extracted netlists (capacitance only) and the tail and
+buffer are schematic with estimated wire loads, so every row there is marked extracted. signoff's own
+table prints such mixed runs as "on the schematic".
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1347 mV | tt | schematic | met |
-| main_every_corner | at least 300 mV | 1258 mV | slow | schematic | met |
-| supply_current | at most 3.4 mA | 3.04 mA | tt | schematic | met |
-| headroom | at least 100 mV | 244 mV | slow | schematic | met |
-| startup, t90 after enable | at most 150 ns | 69.2 ns | slow, 85 C | schematic | met |
-| kvco_min | at least 15 MHz/V | 28.9 MHz/V | fast | schematic, to be extracted | met |
-| kvco_max | at most 70 MHz/V | 64.6 MHz/V | slow | schematic, to be extracted | met |
-| trim, error after trim | at most 25 MHz | 13.3 MHz | slow | schematic, to be extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1346.9 mV | tt | extracted | met |
+| main_every_corner | at least 300 mV | 1269.4 mV | slow | extracted | met |
+| supply_current | at most 3.4 mA | 3.031 mA | tt | extracted | met |
+| headroom | at least 100 mV | 205.9 mV | slow | extracted | met |
+| startup, t90 after enable | at most 150 ns | 57.6 ns | slow, 85 C | extracted | met |
+| kvco_min | at least 15 MHz/V | 24.67 MHz/V | fast | extracted | met |
+| kvco_max | at most 70 MHz/V | 57.23 MHz/V | slow | extracted | met |
+| trim, error after trim | at most 25 MHz | 6.42 MHz | fast | extracted | met |
+| overlap, 20 mismatch samples | at least 30% | 39.33% | tt, sample 3 | extracted, bands bench (.ac) | met |
 | coverage | at least 0 MHz | none | | model | pending, no model yet |
-| overlap | at least 30% | none | | model | pending, no model yet |
 | phase_noise | at most -110 dBc/Hz | none | | model estimate | pending, no model yet |
 | model_agreement | at most 0.5% | none | | model against extracted | pending, no model yet |
 | phase_noise_stretch | at most -115 dBc/Hz | none | | model estimate | stretch, no model yet |
-| pushing_stretch | at most 15 MHz/V | 27.3 MHz/V | slow | schematic | stretch, missed |
-| bank device voltage (own goal) | at most 1.95 V | 2.31 V | fast | schematic | pending |
+| pushing_stretch | at most 15 MHz/V | 42.49 MHz/V | slow | extracted | stretch, missed after three attempts |
+| settle (own row) | at most 2 MHz | 0.197 MHz | fast | extracted | met |
+| bank_stress (own row) | at least 0 mV | 16.9 mV | slow | extracted | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.721 V | fast | extracted | met |
+| main_every_corner, gm cell alone drawn | at least 300 mV | 1287 mV | slow | extracted gm cell | met |
+| main_every_corner, varactor alone drawn | at least 300 mV | 1279.9 mV | slow | extracted varactor | met |
+| main_every_corner, bank alone drawn | at least 300 mV | 1268.6 mV | slow | extracted bank | met |
 
-At tt the macro runs band 8 at 2.361 GHz, 150 ns after enable, with the core at 1.90 mA. The trim
-picks band 6 at tt (2.4393 GHz), band 2 at slow and band 11 at fast. The core current of 1.90 mA
-comes from a copy of the main deck at tt with ammeters in the gm cell, run before the varactor and
-fixed MIM took their final sizes. The supply pushing at slow comes from the varactor ladder. Its
-current source runs out of headroom at 1.62 V, and an operating point at slow moved vvar3 by 59 mV
-when the supply went from 1.62 to 1.72 V. The bank device voltage is set by vdd itself on the on-
-switch gates (see the pending list).
+At tt the macro runs band 8 at 2.391 GHz 170 to 200 ns after enable. The trim picks band 6 at tt
+(2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). The bands
+bench's coverage estimate on the extracted cells is 19.1 MHz or more at every process and
+temperature end (make crossings, in the design notes); the coverage row itself waits for the model.
+The supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and so has
+only 0.2 V of headroom at 1.62 V. The three attempts at it are in the design notes.
+
+## Drawn cells
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| gm_cell | 53.33 x 59.42 um | 3168.9 um2 | 342.1 fF |
+| varactor | 83.92 x 28.04 um | 2353.1 um2 | 189.8 fF |
+| bank | 158.33 x 58.11 um | 9200.6 um2 | 1174 fF |
+
+The three cells take 14723 um2 together. Sizes, areas and wiring come from the same CI run (lvs and
+pex of each cell's configuration).
+
+The cells are drawn by layout/core.py with devices from Magic's own generators, and each has its
+own configuration (signoff/gm_cell.toml, varactor.toml and bank.toml) that adds DRC, LVS and
+extraction and holds the main swing with that cell extracted and the other blocks schematic.
 
 ## Pins
 
 | pin | direction | range | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | core, buffer and bias |
-| en | input | 1.8 V CMOS | high runs the oscillator, low turns off tail, buffer and bias |
+| en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs |
 | band3 to band0 | input | 1.8 V CMOS | band code, 0 is the highest band |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
 | iref | input | 50 uA into the macro | reference current |
 | out_p, out_n | output | | buffered tank signal for the divider |
 
-With en low the macro still draws about 5 uA from vdd, because the bank's off-state bias (voff)
-stays on so that the bank starts in its off state at enable (see the design notes).
+With en low the macro draws 76.7 uA at tt, the reference's 50 uA included (main, idd_disabled_ua,
+same run). The varactor ladder, its followers and filters, the pfet bias and voff stay on, so that
+the macro starts at its operating levels.
+
+## Enable and settling
+
+A one-shot in the tail block shorts the bias filters for about 120 ns after en rises (1.15 pF and
+186 kohm, longer at the slow corner), while the varactor biases are boosted and voff is held by a
+stiff divider. The bank's bits turn on when the one-shot ends, after the tank has dropped from near
+vdd to its operating level, so the on units' switch nodes never go below ground. The frequency 170
+to 200 ns after enable lies within 2 MHz of a settled part at bands 0 and 8 (the settle row).
 
 ## Trim
 
@@ -80,43 +113,53 @@ It refuses, with a message naming the reading, a missing or malformed reading, e
 outside 0 to 15, a frequency that is not finite and positive, a slope of the wrong sign and a target
 outside the bank. The trim budget of 25 MHz holds half a band step (14 to 17 MHz), the fit error and
 the drift of a part trimmed at 27 C and 1.8 V and then run at -40 to 85 C and 1.62 to 1.98 V. The
-tuning bench measures exactly that case.
+tuning and pushing benches measure exactly that case.
 
 ## Use
 
 ```
-make        # typical main bench: frequency, swing and supply current
-make test   # what CI runs: the unit tests, then signoff run, whole
+make            # typical main bench: frequency, swing and supply current
+make layout     # draws gm_cell, varactor and bank into build/layout
+make test       # what CI runs: the unit tests, the layouts, then signoff run on every configuration
+make -j4 crossings   # the crossings of the specification's ranges, outside CI
 ```
 
 The project needs `signoff`, the sign-off command installed on these machines, along with ngspice,
-the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest. `signoff run` ends with one verdict
-line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list in `signoff/pending`, which CI prints.
+Magic, netgen, KLayout's Python module (in `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and
+Python 3 with numpy and pytest. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
+`signoff/pending`, which CI prints.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level with the estimated wire loads |
-| benches/ | ngspice testbenches, the tuning command bench and the post-processing |
-| sultank/ | trim procedure, waveform measurements and the bank stress check |
+| spice/ | one subcircuit a block, the top level, and each block's estimated wire loads in spice/loads |
+| layout/ | core.py, the klayout.db script that draws the gm cell, the varactor and the bank |
+| benches/ | ngspice testbenches, the command benches (tuning, pushing, settle, bands) and post-processing |
+| sultank/ | trim procedure, macro decks, band and coverage arithmetic, waveform measurements and the bank stress check |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings that make crossings runs |
 | doc/ | design review and design notes |
 
 ## Bench times
 
-CPU time of one run of each bench at tt, measured with `signoff sim ... --corner tt` on this tree
-(startup makes two runs, at -40 and 85 C, for each corner).
+CPU time of one run of each bench at tt on the extracted cells, measured with
+`signoff sim signoff/sultank.toml BENCH --corner tt --samples 0 -j 1` on this tree on 22 December
+2026 (Magic's extraction of the three cells included). startup makes two runs, at -40 and 85 C, for
+each corner.
 
-| bench | runs in a full sign-off | CPU time of one tt corner |
+| bench | runs in a full sign-off of sultank.toml | CPU time of one tt corner |
 |---|---|---|
-| main | 3 | 29 s |
-| op | 3 | 3 s |
-| startup | 6 | 202 s for both temperatures |
-| tuning | 3 | 107 s |
-| pushing | 3 | 36 s |
-| planted fault, main at every corner | 3 | about 90 s in all |
+| main | 3, and 1 more for the planted fault | 133 s |
+| op | 3 | 9 s |
+| startup | 6 | 584 s for both temperatures |
+| tuning | 3 | 342 s |
+| pushing | 3 | 125 s |
+| settle | 3 | 492 s |
+| bands | 20 mismatch samples at tt | 38 s a sample |
 
-A full `signoff run` took about 5 minutes of wall time on eight cores.
+The spec check of sultank.toml took 933 s of wall time on eight cores, about 100 minutes of CPU, and
+the whole CI run 1234 s. On a machine with two cores the same run should take roughly 55 minutes, by
+the CPU total; that was not run.

@@ -58,8 +58,8 @@ buffer that were run outside the project while sizing them; those decks are not 
 - The settle figures of the final circuit are in the README's results and in the crossings below.
 - The main bench now runs for 200 ns and measures from 170 to 200 ns, because the bits turn on only
   when the one-shot ends, 120 ns or more after enable.
-- With en low the macro now draws the reference's 50 uA and about 38 uA more at tt (main,
-  idd_disabled_ua), where the first cut drew about 5 uA more.
+- With en low the macro now draws 76.7 uA at tt, the reference's 50 uA included (main, idd_disabled_ua,
+  CI run of 22 December 2026), where the first cut drew about 5 uA besides the reference.
 
 ## Bank
 
@@ -80,7 +80,7 @@ buffer that were run outside the project while sizing them; those decks are not 
   (bank_en from the tail block), after the tank has dropped. The switch gates also rippled 30 mV above
   vdd from the channels' coupling, and the NAND's output was kicked 80 mV above vdd by its input edge.
   Drivers of 8 and 4 um and a MIM on each onK of about the bit's gate-channel capacitance bring the
-  margin to 16 mV or more at every corner on the extracted cells (main, signoff sim, 21 December).
+  margin to 16.9 mV or more at every corner on the extracted cells (main, CI run of 22 December 2026).
 - **Unit sizing.** A 40 um switch gives about 17 ohm on, so the unit Q stays above 55 at every corner,
   and the off capacitance of 9 fF per unit puts the bank at band 7 near 370 fF instead of the 250 fF
   planned.
