@@ -177,6 +177,15 @@ def label(cell, layer, x, y, text):
     cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+def stripe_bars(cell, x_first, count, first_up, up, down):
+    # Alternate stripes of a multi-finger device rise to the met2 bar above it or drop to the one below
+    for index in range(count):
+        x = x_first + 0.48 * index
+        y1, y2 = up if (index % 2 == 0) == first_up else down
+        box(cell, "met1", x - 0.13, y1, x + 0.13, y2)
+        cuts(cell, "via1", x - 0.13, y1, x + 0.13, y2, margin_x=0.055)
+
+
 # GM_CELL
 
 BYPASS_W, BYPASS_L = 24.4, 20.46  # four of these make the tail bypass
@@ -229,11 +238,7 @@ def gm_cell(layout, devices):
     place(cell, devices["gm_cbn"], xb, yb)
 
     # MP source and drain bars
-    for j in range(21):
-        x = xp - 4.8 + 0.48 * j
-        y1, y2 = (y0 + 0.5, y0 + 4.6) if j % 2 == 0 else (y0 - 4.6, y0 - 0.5)
-        box(cell, "met1", x - 0.13, y1, x + 0.13, y2)
-        cuts(cell, "via1", x - 0.13, y1, x + 0.13, y2, margin_x=0.055)
+    stripe_bars(cell, xp - 4.8, 21, True, (y0 + 0.5, y0 + 4.6), (y0 - 4.6, y0 - 0.5))
     box(cell, "met2", xp - 4.95, y0 + 0.5, xp + 4.95, y0 + 6.5)
     box(cell, "met2", xp - 4.95, y0 - 4.6, xp + 4.95, y0 - 0.5)
 
@@ -247,11 +252,7 @@ def gm_cell(layout, devices):
     box(cell, "met1", xp + 5.9, y0 - 5.435, xp + 6.7, y0 + 5.435)
 
     # MN source and drain bars
-    for j in range(9):
-        x = xn - 1.92 + 0.48 * j
-        y1, y2 = (y0 + 0.4, y0 + 2.9) if j % 2 == 1 else (y0 - 2.9, y0 - 0.4)
-        box(cell, "met1", x - 0.13, y1, x + 0.13, y2)
-        cuts(cell, "via1", x - 0.13, y1, x + 0.13, y2, margin_x=0.055)
+    stripe_bars(cell, xn - 1.92, 9, False, (y0 + 0.4, y0 + 2.9), (y0 - 2.9, y0 - 0.4))
     box(cell, "met2", xn - 2.05, y0 + 0.4, xn + 2.05, y0 + 2.9)
     box(cell, "met2", xn - 2.05, y0 - 2.9, xn + 2.05, y0 - 0.4)
 
