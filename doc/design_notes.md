@@ -1,9 +1,11 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix. All figures are on
-schematic transistors. Where a bench is named beside a figure (main, tuning, op), it comes from that
-bench of this project. The other figures come from block-level decks of the varactor, bank, tail and
-buffer that were run outside the project while sizing them; those decks are not part of CI.
+Failures met while building the macro, each with its cause and the fix. Where a bench is named
+beside a figure (main, op, startup, tuning, pushing, settle, bands), it comes from that bench of this
+project, run with `signoff sim` at one corner unless a CI run or make crossings is named. Figures of
+the first cut and of the sections on the core, the bank, the varactor and the buffer are on schematic
+transistors, or come from block-level decks run outside the project while sizing them (those decks
+are not part of CI). Later figures say whether they are on the schematic or on the extracted cells.
 
 ## Core and tail
 
@@ -108,7 +110,7 @@ buffer that were run outside the project while sizing them; those decks are not 
   capacitance. The x resistors are 22 to 25 kohm.
 - **Q against settling.** A large MIM-to-device ratio with 23 kohm gave a Q of 32 at 0.3 V. The MIM is
   now about 1.2 times the device's off capacitance, and Q stays at 49 or more.
-- **Supply pushing at slow.** Measured in the trimmed band (band 2 at slow), the first cut gave
+- **Supply pushing at slow.** Measured in the trimmed band (band 2 at slow), the macro gave
   44.4 MHz/V against the stretch goal of 15 MHz/V (pushing, slow, schematic). The ladder's top tap
   sits near 1.35 to 1.44 V at ss and -40 C, so its pfet source has 0.2 to 0.27 V of headroom at
   1.62 V, and the tap followed vdd by 0.69 V/V. Three attempts, all at slow on the schematic:
@@ -120,10 +122,11 @@ buffer that were run outside the project while sizing them; those decks are not 
      about 0.1 V: 31.6 MHz/V, with the tap following vdd by 0.51 V/V. It was taken out again, because
      at the fast corner it left the top tap up to 45 mV low through the one-shot after enable, and the
      settle bench gave 2.15 MHz at fast against 0.23 MHz with the first cut's source (schematic).
-  The row stays missed. The top step has to sit near 1.3 V of vtune, so the reference at the top of
-  the ladder needs about 1.4 V, and no current source keeps a high output resistance in the 0.2 V
-  left at 1.62 V. The rest of the pushing comes from voff (0.555 vdd) and the tank's common mode,
-  which follows vdd through MP.
+  The row stays missed, at 42.49 MHz/V at slow on the extracted cells (CI run of 22 December 2026).
+  The top step has to sit near 1.3 V of vtune, so the reference at the top of the ladder needs about
+  1.4 V, and in the 0.2 V left at 1.62 V none of the three sources kept enough output resistance.
+  Some of the pushing also comes from voff (0.555 vdd) and from the tank's common mode, which follows
+  vdd through MP; how much was not measured apart.
 
 ## Layout and extraction
 
