@@ -59,8 +59,9 @@ At tt the macro runs band 8 at 2.391 GHz 170 to 200 ns after enable. The trim pi
 (2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). The bands
 bench's coverage estimate on the extracted cells is 19.1 MHz or more at every process and
 temperature end (make crossings, in the design notes); the coverage row itself waits for the model.
-The supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and so has
-only 0.2 V of headroom at 1.62 V. The three attempts at it are in the design notes.
+Much of the supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and
+so has only 0.2 V of headroom at 1.62 V. The three attempts at it, and what was not measured, are in
+the design notes.
 
 ## Drawn cells
 
@@ -111,9 +112,10 @@ python3 -m sultank.trim 3:2.52628e9 12:2.28850e9     # prints code = 6 and predi
 
 It refuses, with a message naming the reading, a missing or malformed reading, equal codes, codes
 outside 0 to 15, a frequency that is not finite and positive, a slope of the wrong sign and a target
-outside the bank. The trim budget of 25 MHz holds half a band step (14 to 17 MHz), the fit error and
-the drift of a part trimmed at 27 C and 1.8 V and then run at -40 to 85 C and 1.62 to 1.98 V. The
-tuning and pushing benches measure exactly that case.
+outside the bank. The trim budget of 25 MHz holds half a band step (about 13 MHz near 2.44 GHz, by
+the tester readings of the CI run), the fit error and the drift of a part trimmed at 27 C and 1.8 V
+and then run at -40 to 85 C and 1.62 to 1.98 V. The tuning and pushing benches measure exactly that
+case.
 
 ## Use
 
