@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from . import measure
+from . import measure, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -154,8 +154,6 @@ WINDOW = (30e-9, 45e-9)
 
 def trim_on_tester(workdir):
     """Reads the two tester bands and returns the readings and the trim procedure's pick."""
-    from . import trim
-
     readings = []
     for code in TESTER_CODES:
         (frequency,) = frequencies(
