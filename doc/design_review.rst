@@ -22,16 +22,16 @@ rows stay on the pending list until it exists.
      - With MN DC-coupled, the two thresholds alone take about 1.6 V at ss, -40 C and 1.62 V, and the tail is crushed.
      - high
      - MN's gate is MIM-coupled from tank_p and held at vbn by a replica, so MN needs only its saturation voltage. MP stays DC cross-connected.
-     - ``headroom`` at every corner (244 mV at slow, schematic, full sign-off run of 21 December 2026), ``main_every_corner``
+     - ``headroom`` at every corner (205.9 mV at slow, extracted, CI run of 22 December 2026), ``main_every_corner``
    * - R2
      - One varactor slice spreads its step over about 0.4 V, giving over 80 MHz/V at the centre and under 5 MHz/V at 0.4 V.
      - high
      - Three slices a side, with steps centred near 0.5, 0.9 and 1.3 V from ground-referenced levels that follow the nfet_01v8 threshold.
-     - ``kvco_min`` and ``kvco_max`` at every corner (schematic until the varactor is drawn)
+     - ``kvco_min`` and ``kvco_max`` at every corner, on the extracted varactor
    * - R3
      - At the cap-high corner a MIM unit grows about 15% while the MOS fine range does not, and overlap falls to 28 to 32%.
      - high
-     - LSB cut to 33 fF, the step held to at most 0.63 of the fine range at slow. A 38 fF step was tried for coverage at fast and dropped, because half a step plus drift then came within 2 MHz of the trim limit at slow.
+     - LSB cut to 33 fF, the step held to at most 0.63 of the fine range at slow. A 38 fF step was tried for coverage at fast and dropped, because half a step plus drift then came within 2 MHz of the trim limit at slow. After the first extraction the unit MIMs grew to 6.5 um (see L6), and the overlap is 39.33% at worst under 20 mismatch samples at tt (extracted, CI run of 22 December 2026).
      - ``overlap`` with 20 mismatch samples on the bands bench, and ``coverage``, pending until the model exists
    * - R4
      - Rerunning a full model bench for every mismatch sample and every fault pushes CI past an hour.
@@ -91,12 +91,12 @@ rows stay on the pending list until it exists.
    * - L5
      - With en low the ladder was off and the filters held at 0 V, and the ladder's taps could not charge the follower gates before the one-shot closed.
      - high
-     - The ladder, the followers, the filters and the pfet bias stay on while en is low, and series switches turn off the vbn and vbuf legs. The macro draws 76.7 uA with en low at tt, the reference's 50 uA included.
+     - The ladder, the followers, the filters and the pfet bias stay on while en is low, and series switches turn off the vbn and vbuf legs. The macro draws 76.7 uA with en low at tt, the reference's 50 uA included (main, extracted, CI run of 22 December 2026).
      - ``settle``
    * - L6
      - A dummy unit across the tank and the extracted bottom plates would use up the slow corner's top margin.
      - high
-     - The dummy has every terminal on vss. After the first extraction moved every band down by about 7%, the unit MIMs went from 6.35 to 6.5 um and the fixed MIM from 20.2 to 18.1 um.
+     - The dummy has every terminal on vss. After the first extraction moved every band down by about 7% (bands, signoff sim at slow, extracted), the unit MIMs went from 6.35 to 6.5 um and the fixed MIM from 20.2 to 18.1 um.
      - coverage estimate of the bands bench at each process and temperature end (``make crossings``), ``coverage`` once the model exists
    * - L7
      - At enable each off node drops about 0.7 V and refills from voff, and band 0 has 30 off nodes, so a fix checked at band 8 alone could leave band 0 outside 2 MHz.
