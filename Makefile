@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = signoff/sultank.toml signoff/gm_cell.toml signoff/varactor.toml signoff/bank.toml
 CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot slow_hot fast_cold
 
-.PHONY: all main test unit layout signoff crossings clean FORCE
+.PHONY: all main test unit layout figures signoff crossings clean FORCE
 
 all: main
 
@@ -21,6 +21,11 @@ unit:
 
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/layout
+
+# Datasheet plots from a full signoff run, for example make figures RUN="signoff run of main at <commit>"
+# The EDA Python has KLayout but no matplotlib, and python3 here sees both. CI does not make the plots.
+figures:
+	$(PYTHON) doc/figures/plots.py --root build/signoff/sultank --layout build/layout --run "$(RUN)"
 
 # Every configuration runs even when an earlier one fails
 signoff: layout

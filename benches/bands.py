@@ -12,25 +12,14 @@ CHECK_CODE = 8
 CHECK_VTUNE = 0.9
 
 
-def probe(code, vtune):
-    return [
-        f"alter vtn dc = {vtune}",
-        f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
-        "let z = v(xdut.tank_p) - v(xdut.tank_n)",
-        "let zr = real(z)",
-        "let zi = imag(z)",
-        f'echo "point {code} {vtune} $&zr $&zi"',
-    ]
-
-
 def control(supply):
     lines = []
     for code in bands.CODES:
         lines.append(macro.alter_band(code, supply))
         for vtune in (bands.VTUNE_LOW, bands.VTUNE_HIGH):
-            lines += probe(code, vtune)
+            lines += bands.probe_lines(code, vtune)
     lines.append(macro.alter_band(CHECK_CODE, supply))
-    lines += probe(CHECK_CODE, CHECK_VTUNE)
+    lines += bands.probe_lines(CHECK_CODE, CHECK_VTUNE)
     return "\n".join(lines)
 
 
@@ -40,10 +29,8 @@ def main():
     inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
 
     # TANK ADMITTANCE AT THE OPERATING POINT
-    # A 1 A differential probe current gives the tank impedance directly
-    probe = "iprobe xdut.tank_n xdut.tank_p dc 0 ac 1"
     text = macro.deck("bands bench, 16 bands at both tuning ends", 0, bands.VTUNE_LOW, supply, None,
-                      "dc", control(supply), extra=probe)
+                      "dc", control(supply), extra=bands.PROBE_SOURCE)
     macro.run(workdir, "bands", text)
     points = bands.read_points((workdir / "bands.log").read_text())
 

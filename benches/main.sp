@@ -42,6 +42,7 @@ xdiv div_p div_n vdd_div 0 divider_input
 
 .control
 save v(div_p) v(div_n) i(vsup)
+save @m.xdut.xtail.xmirror.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuf.xamp_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xamp_n.msky130_fd_pr__nfet_01v8[id]
 * bank nets, for the largest voltage across a bank device
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.voff) v(vdd) v(band0) v(band1) v(band2) v(band3)
 save v(xdut.xbank.a0_1) v(xdut.xbank.a1_1) v(xdut.xbank.a1_2) v(xdut.xbank.a2_1) v(xdut.xbank.a2_2) v(xdut.xbank.a2_3) v(xdut.xbank.a2_4) v(xdut.xbank.a3_1) v(xdut.xbank.a3_2) v(xdut.xbank.a3_3) v(xdut.xbank.a3_4) v(xdut.xbank.a3_5) v(xdut.xbank.a3_6) v(xdut.xbank.a3_7) v(xdut.xbank.a3_8) v(xdut.xbank.b0_1) v(xdut.xbank.b1_1) v(xdut.xbank.b1_2) v(xdut.xbank.b2_1) v(xdut.xbank.b2_2) v(xdut.xbank.b2_3) v(xdut.xbank.b2_4) v(xdut.xbank.b3_1) v(xdut.xbank.b3_2) v(xdut.xbank.b3_3) v(xdut.xbank.b3_4) v(xdut.xbank.b3_5) v(xdut.xbank.b3_6) v(xdut.xbank.b3_7) v(xdut.xbank.b3_8) v(xdut.xbank.band0_b) v(xdut.xbank.band1_b) v(xdut.xbank.band2_b) v(xdut.xbank.band3_b) v(xdut.xbank.bias0) v(xdut.xbank.bias1) v(xdut.xbank.bias2) v(xdut.xbank.bias3) v(xdut.xbank.on0) v(xdut.xbank.on1) v(xdut.xbank.on2) v(xdut.xbank.on3) v(xdut.bank_en) v(xdut.xbank.nand0) v(xdut.xbank.nand1) v(xdut.xbank.nand2) v(xdut.xbank.nand3)
@@ -50,6 +51,9 @@ set wr_singlescale
 set wr_vecnames
 let idd = -i(vsup)
 wrdata main.dat v(div_p) v(div_n) idd
+let core = @m.xdut.xtail.xmirror.msky130_fd_pr__nfet_01v8_lvt[id]
+let buffer = @m.xdut.xbuf.xamp_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xamp_n.msky130_fd_pr__nfet_01v8[id]
+wrdata blocks.dat core buffer
 wrdata bank.dat v(xdut.tank_p) v(xdut.tank_n) v(xdut.voff) v(vdd) v(band0) v(band1) v(band2) v(band3) v(xdut.xbank.a0_1) v(xdut.xbank.a1_1) v(xdut.xbank.a1_2) v(xdut.xbank.a2_1) v(xdut.xbank.a2_2) v(xdut.xbank.a2_3) v(xdut.xbank.a2_4) v(xdut.xbank.a3_1) v(xdut.xbank.a3_2) v(xdut.xbank.a3_3) v(xdut.xbank.a3_4) v(xdut.xbank.a3_5) v(xdut.xbank.a3_6) v(xdut.xbank.a3_7) v(xdut.xbank.a3_8) v(xdut.xbank.b0_1) v(xdut.xbank.b1_1) v(xdut.xbank.b1_2) v(xdut.xbank.b2_1) v(xdut.xbank.b2_2) v(xdut.xbank.b2_3) v(xdut.xbank.b2_4) v(xdut.xbank.b3_1) v(xdut.xbank.b3_2) v(xdut.xbank.b3_3) v(xdut.xbank.b3_4) v(xdut.xbank.b3_5) v(xdut.xbank.b3_6) v(xdut.xbank.b3_7) v(xdut.xbank.b3_8) v(xdut.xbank.band0_b) v(xdut.xbank.band1_b) v(xdut.xbank.band2_b) v(xdut.xbank.band3_b) v(xdut.xbank.bias0) v(xdut.xbank.bias1) v(xdut.xbank.bias2) v(xdut.xbank.bias3) v(xdut.xbank.on0) v(xdut.xbank.on1) v(xdut.xbank.on2) v(xdut.xbank.on3) v(xdut.bank_en) v(xdut.xbank.nand0) v(xdut.xbank.nand1) v(xdut.xbank.nand2) v(xdut.xbank.nand3)
 .endc
 .end

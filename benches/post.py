@@ -39,6 +39,15 @@ def main_bench():
     # en is still low before the edge, so this is the disabled current, the reference's 50 uA included
     print(f"idd_disabled_ua = {measure.average(time, data['idd'], *DISABLED) * 1e6:.2f}")
 
+    # SUPPLY CURRENT BY BLOCK
+    # The core's current is the tail mirror's, and the bias takes the rest, the reference's 50 uA included
+    blocks = load("blocks.dat")
+    core = measure.average(blocks["time"], blocks["core"], *window)
+    buffer = measure.average(blocks["time"], blocks["buffer"], *window)
+    print(f"idd_core_ma = {core * 1e3:.3f}")
+    print(f"idd_buffer_ma = {buffer * 1e3:.3f}")
+    print(f"idd_bias_ma = {(measure.average(time, data['idd'], *window) - core - buffer) * 1e3:.3f}")
+
     # BANK DEVICE VOLTAGE
     # Bank ports map through the top level to the testbench nets, vss being ground
     bank_text = (ROOT / "spice/bank.spice").read_text()

@@ -10,8 +10,23 @@ PROBE_HZ = 2.44e9
 BAND_LOW_HZ = 2.36e9
 BAND_HIGH_HZ = 2.52e9
 
+# A 1 A differential probe current gives the tank impedance directly
+PROBE_SOURCE = "iprobe xdut.tank_n xdut.tank_p dc 0 ac 1"
+
 # ngspice echoes one line a point: code, tuning voltage, real and imaginary differential impedance
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+
+
+def probe_lines(code, vtune):
+    """Control lines that move vtune, run .ac at the probe frequency and echo the tank impedance."""
+    return [
+        f"alter vtn dc = {vtune}",
+        f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+        "let z = v(xdut.tank_p) - v(xdut.tank_n)",
+        "let zr = real(z)",
+        "let zi = imag(z)",
+        f'echo "point {code} {vtune} $&zr $&zi"',
+    ]
 
 
 def inductor(text):
@@ -36,8 +51,11 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_points(text):
-    """Impedance of every (code, vtune) point echoed by the bench, each exactly once."""
+def read_points(text, expected=None):
+    """Impedance of every (code, vtune) point echoed by the bench, each exactly once.
+
+    expected lists the points that must be there, by default every code at both ends of tuning.
+    """
     points = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith("point"):
@@ -56,8 +74,9 @@ def read_points(text):
         if key in points:
             raise ValueError(f"line {number}: point {key} repeated")
         points[key] = complex(real, imaginary)
-    missing = [(code, vtune) for code in CODES for vtune in (VTUNE_LOW, VTUNE_HIGH)
-               if (code, vtune) not in points]
+    if expected is None:
+        expected = [(code, vtune) for code in CODES for vtune in (VTUNE_LOW, VTUNE_HIGH)]
+    missing = [(code, vtune) for code, vtune in expected if (code, round(vtune, 3)) not in points]
     if missing:
         raise ValueError(f"{len(missing)} points missing, first {missing[0]}")
     return points

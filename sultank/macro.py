@@ -123,23 +123,40 @@ def run(workdir, name, text):
         raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
 
 
-def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window):
-    """Frequency at the divider input, in a window of each transient, for each tuning voltage."""
+def oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window, tank=False,
+                 averages=(), extra=""):
+    """Frequency at the divider input, in a window of each transient, for each tuning voltage.
+
+    With tank set, each point also gives the differential peak amplitude across the tank, and each
+    node in averages gives its mean voltage over the window.
+    """
+    nodes = ["div_p", "div_n"] + (["xdut.tank_p", "xdut.tank_n"] if tank else []) + list(averages)
+    vectors = " ".join(f"v({node})" for node in nodes)
     control = "\n".join([
-        "save v(div_p) v(div_n)",
+        f"save {vectors}",
         f"foreach point {' '.join(f'{vtune:.2f}' for vtune in vtunes)}",
         "  alter vtn dc = $point",
         f"  tran 5p {stop_ns}n 0 5p",
-        f"  wrdata {name}_$point v(div_p) v(div_n)",
+        f"  wrdata {name}_$point {vectors}",
         "end",
     ])
-    run(workdir, name, deck(title, code, vtunes[0], supply, temp, start, control))
-    result = []
-    for vtune in vtunes:
-        data = measure.read_wrdata(Path(workdir) / f"{name}_{vtune:.2f}")
-        differential = data["v(div_p)"] - data["v(div_n)"]
-        result.append(measure.frequency_hz(data["time"], differential, *window))
-    return result
+    run(workdir, name, deck(title, code, vtunes[0], supply, temp, start, control, extra))
+    return [_oscillation(Path(workdir) / f"{name}_{vtune:.2f}", window, tank, averages) for vtune in vtunes]
+
+
+def _oscillation(path, window, tank, averages):
+    data = measure.read_wrdata(path)
+    time = data["time"]
+    point = {"frequency": measure.frequency_hz(time, data["v(div_p)"] - data["v(div_n)"], *window)}
+    if tank:
+        point["amplitude"] = measure.peak_amplitude(time, data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], *window)
+    point["average"] = {node: measure.average(time, data[f"v({node})"], *window) for node in averages}
+    return point
+
+
+def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window):
+    points = oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window)
+    return [point["frequency"] for point in points]
 
 
 # TESTER

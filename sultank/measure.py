@@ -9,7 +9,7 @@ MIN_CROSSINGS = 3
 
 # WAVEFORM FILES
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     try:
         with open(path, encoding="utf-8") as file:
             lines = file.read().splitlines()
@@ -29,8 +29,8 @@ def read_wrdata(path):
         pass
     else:
         raise ValueError(f"{path}:{header_line}: no header line, names expected")
-    if names[0] != "time":
-        raise ValueError(f"{path}:{header_line}: first column is '{names[0]}', not time")
+    if names[0] != scale:
+        raise ValueError(f"{path}:{header_line}: first column is '{names[0]}', not {scale}")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         # Without wr_singlescale, wrdata writes a time column in front of every vector.
@@ -52,7 +52,7 @@ def read_wrdata(path):
                 raise ValueError(f"{path}:{number}: '{field}' {reason}")
         rows.append([float(field) for field in fields])
         if len(rows) > 1 and rows[-1][0] <= rows[-2][0]:
-            raise ValueError(f"{path}:{number}: time {fields[0]} does not increase")
+            raise ValueError(f"{path}:{number}: {scale} {fields[0]} does not increase")
 
     columns = np.array(rows).T
     return dict(zip(names, columns))
@@ -100,6 +100,12 @@ def _cycles(t, v, t_start, t_stop):
 def frequency_hz(t, v, t_start, t_stop):
     crossings = _cycles(t, v, t_start, t_stop)[0]
     return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
+
+
+def envelope(t, v, t_start, t_stop):
+    """Centre time and half peak-to-peak of every whole cycle in the window."""
+    _, centres, amplitudes = _cycles(t, v, t_start, t_stop)
+    return centres, amplitudes
 
 
 def peak_amplitude(t, v, t_start, t_stop):

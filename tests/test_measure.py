@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sultank.measure import (
-    average, frequency_hz, half_range, peak_amplitude, read_wrdata, t90, tuning_gain, worst,
+    average, envelope, frequency_hz, half_range, peak_amplitude, read_wrdata, t90, tuning_gain, worst,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -47,6 +47,17 @@ def test_read_wrdata_garbled(name, line, words):
         read_wrdata(CASES / name)
     assert f"{name}:{line}: " in str(caught.value)
     assert words in str(caught.value)
+
+
+def test_read_wrdata_frequency_scale():
+    data = read_wrdata(CASES / "wrdata_noise.txt", scale="frequency")
+    assert list(data) == ["frequency", "onoise_spectrum"]
+    assert data["onoise_spectrum"][2] == 2.07715954e01
+
+
+def test_read_wrdata_wrong_scale():
+    with pytest.raises(ValueError, match="first column is 'frequency', not time"):
+        read_wrdata(CASES / "wrdata_noise.txt")
 
 
 def test_read_wrdata_binary():
@@ -92,6 +103,16 @@ def test_peak_amplitude_whole_cycles():
     expected = (9 * 0.4 + 10 * 0.8) / 19  # rising crossings at periods 11 to 30
     measured = peak_amplitude(t, v, 10.25 * PERIOD, 30.25 * PERIOD)
     assert measured == pytest.approx(expected, rel=1e-3)
+
+
+def test_envelope_follows_each_cycle():
+    t = np.arange(0, 20e-9, STEP)
+    v = np.where(t < 20 * PERIOD, 0.4, 0.8) * np.sin(2 * math.pi * FREQ_HZ * t)
+    centres, amplitudes = envelope(t, v, 2.1 * PERIOD, 40.1 * PERIOD)
+    assert len(centres) == len(amplitudes) == 37
+    assert centres[0] == pytest.approx(3.5 * PERIOD, rel=1e-3)
+    assert amplitudes[0] == pytest.approx(0.4, rel=1e-3)
+    assert amplitudes[-1] == pytest.approx(0.8, rel=1e-3)
 
 
 # SUPPLY CURRENT

@@ -1,7 +1,7 @@
 # Design notes
 
 Failures met while building the macro, each with its cause and the fix. Where a bench is named
-beside a figure (main, op, startup, tuning, pushing, settle, bands), it comes from that bench of this
+beside a figure (main, op, startup, tuning, pushing, settle, bands, model), it comes from that bench of this
 project, run with `signoff sim` at one corner unless a CI run or make crossings is named. Figures of
 the first cut and of the sections on the core, the bank, the varactor and the buffer are on schematic
 transistors, or come from block-level decks run outside the project while sizing them (those decks
@@ -190,3 +190,46 @@ row that main, op and settle print. The overlap is nominal (no mismatch samples 
 
 - **Buffer switching hard.** The first buffer drew 1.75 mA with 1.65 V peaks. A 100 fF coupling MIM
   over a 70 fF shunt halves the gate swing, and the stage draws 0.62 mA at tt.
+
+## Model
+
+The figures in this section are on the extracted cells. The one-off runs named below were made on
+22 December 2026 with the decks of the model bench, outside CI.
+
+- **Bits add their own capacitance.** A one-off run at tt of all 16 bands at 13 tuning points, against
+  code 0 plus each bit's own step taken alone, agreed within 50 ppm of frequency at every point. The
+  model's grid therefore holds only code 0 and the four single bits, which cuts the .ac runs from 624
+  to 195.
+- **Form of the large-signal correction.** In a one-off run at tt, transients at bands 0, 7 and 15 put
+  k between 0.975 (band 0) and 0.986 (band 15), and k rose by 0.27% from 0.3 to 1.5 V in band 0.
+  Taking k as linear in code from bands 0 and 15 missed band 7 by 0.11%. Writing the large-signal
+  capacitance as an affine function of the small-signal one (C_large = slope C + offset) missed it
+  by 0.032%, so the model uses that form, fitted at bands 0 and 15.
+- **Short transients.** The same transients read within 0.1 MHz in a 15 to 25 ns window and in a 30
+  to 45 ns window, because each starts from its operating point with the biases settled. The model
+  runs 25 ns transients.
+- **Coverage missed at the slow corner.** With k fitted at the corner's own temperature and used
+  unchanged over -40 to 85 C, the model bench printed a coverage margin of -6.1 MHz at the slow
+  corner (ss, -40 C), at 85 C at the top of band 0. The model bench run at ss, 1.62 V and 85 C with
+  resistors and capacitors high (the slow_hot case of make crossings) read that point 11.7 MHz
+  (0.46%) above the model. The swing falls as the temperature rises, and with it the large-signal
+  shift. We added a temperature term, fitted from two more transients (top of band 0, bottom of band
+  15) at the grid temperature farthest from the corner's. With it the other four points of that run
+  lie within 0.03% of the model, and those of the fast_cold case within 0.064%. The design was not
+  changed. The margins became 5.6 MHz at slow and 9.1 MHz at fast, by the same runs.
+- **Bias FM read from the operating point.** The first model bench took the tail and vbn gains from
+  .ac at the non-oscillating operating point, as for the varactor slices. They read -344 and
+  +295 MHz/V and put the bias FM at -105.8 dBc/Hz at tt. Transients with a DC current injected into
+  the tail node or vbn show gains of tens of MHz/V, because the swing, and not the bias point, sets
+  the devices' mean capacitance. The tail and vbn gains now come from those transients, by a central
+  difference, because the swing saturates as the current rises. In one-off runs at tt, 250 uA taken
+  out of the tail moved the frequency by +2.1 MHz, while 5% more reference current (about 125 uA more
+  in the tail) moved it by -0.19 MHz.
+- **A planted fault that the phase noise did not see.** A first attempt at the model's planted fault
+  wrote vvar2's filter MIM at 2.8 um instead of 28 um. The phase-noise estimate moved only from
+  -116.6 to -115.2 dBc/Hz at tt, because the x nodes' capacitance, through their 25 kohm resistors,
+  still filters vvar2. In one-off noise runs at tt, leaving vvar2's filter switch on or cutting its
+  resistor to 14 kohm gave a bias-FM term of -111.1 and -111.6 dBc/Hz, which with Leeson's part added
+  stays just inside the limit. The planted fault moves the bands
+  instead, through the buffer's coupling MIMs, and the coverage row catches it.
+
