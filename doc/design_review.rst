@@ -6,8 +6,8 @@ cases through it by reading and arithmetic and reported only faults they could s
 reading of the plan against the specification added cases S1 and S2. The first cut was then read
 and run again as a designer would, and a reviewer who had no part in the revised plan read it
 against the specification, which gave L1 to L9. Each finding below keeps its failing case, the fix,
-and the test or run that covers it. R5 and R7 concern the model, which is not built yet, so their
-rows stay on the pending list until it exists.
+and the test or run that covers it. The model figures named here (R3, R5 and R7) come from the CI
+run of 22 December 2026 on commit 85c1675.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ rows stay on the pending list until it exists.
      - At the cap-high corner a MIM unit grows about 15% while the MOS fine range does not, and overlap falls to 28 to 32%.
      - high
      - LSB cut to 33 fF, the step held to at most 0.63 of the fine range at slow. A 38 fF step was tried for coverage at fast and dropped, because half a step plus drift then came within 2 MHz of the trim limit at slow. After the first extraction the unit MIMs grew to 6.5 um (see L6), and the overlap is 39.33% at worst under 20 mismatch samples at tt (extracted, CI run of 22 December 2026).
-     - ``overlap`` with 20 mismatch samples on the bands bench, and ``coverage``, pending until the model exists
+     - ``overlap`` with 20 mismatch samples on the bands bench, ``coverage`` over -40 to 85 C at every corner (5.6 MHz at slow, model), and the project's ``overlap_over_temperature`` (34.16% at slow, nominal, model)
    * - R4
      - Rerunning a full model bench for every mismatch sample and every fault pushes CI past an hour.
      - high
@@ -42,7 +42,7 @@ rows stay on the pending list until it exists.
      - Bias noise on vvar and the mirror gate, filtered only above 8 MHz, reaches the carrier as FM at -110 to -114 dBc/Hz.
      - high
      - vvar and the mirror gate are filtered below 100 kHz, and a one-shot fast-charges the filters after en rises.
-     - ``phase_noise`` once the model adds the bias FM terms (pending), ``startup``
+     - ``phase_noise`` at every corner, whose estimate adds the bias FM of the varactor slices' x nodes (fed from vvar), the tail node and vbn (-116.2 dBc/Hz at fast, of which the bias FM is -117.1 dBc/Hz), and ``startup``
    * - R6
      - Off bank switches biased at vdd peak near 2.4 V at the fast corner.
      - medium
@@ -52,7 +52,7 @@ rows stay on the pending list until it exists.
      - One scalar large-signal correction passes agreement at 0.9 V while the fine range is 3 to 5% off.
      - medium
      - The correction is fitted per band and tuning point, at points disjoint from the agreement points.
-     - ``model_agreement``, pending until the model exists
+     - ``model_agreement`` at every corner (0.056% at worst, at slow), at 0.4, 0.9 and 1.4 V. The fit uses 0.3, 1.0 and 1.5 V, and the bench fails if the two sets meet. A temperature term, fitted at the far end of the range, was added after the coverage miss in the design notes (Model).
    * - R8
      - A 20 ns bias time constant brings a moderate-inversion tail within 10% only after about 90 ns.
      - medium
@@ -87,7 +87,7 @@ rows stay on the pending list until it exists.
      - Coverage over -40 to 85 C was unverified, with margins of 10 to 20 MHz at the corners' own temperatures.
      - high
      - The bands bench prints a coverage estimate, and ``make crossings`` runs it at each process at both temperature ends. The bank was re-centred on the extracted cells (L6).
-     - ``make crossings``, recorded in the design notes; ``coverage`` once the model exists
+     - ``make crossings``, recorded in the design notes, and ``coverage`` over -40 to 85 C at every corner (5.6 MHz at slow and 9.1 MHz at fast, model)
    * - L5
      - With en low the ladder was off and the filters held at 0 V, and the ladder's taps could not charge the follower gates before the one-shot closed.
      - high
@@ -97,7 +97,7 @@ rows stay on the pending list until it exists.
      - A dummy unit across the tank and the extracted bottom plates would use up the slow corner's top margin.
      - high
      - The dummy has every terminal on vss. After the first extraction moved every band down by about 7% (bands, signoff sim at slow, extracted), the unit MIMs went from 6.35 to 6.5 um and the fixed MIM from 20.2 to 18.1 um.
-     - coverage estimate of the bands bench at each process and temperature end (``make crossings``), ``coverage`` once the model exists
+     - coverage estimate of the bands bench at each process and temperature end (``make crossings``), and ``coverage`` at every corner (model)
    * - L7
      - At enable each off node drops about 0.7 V and refills from voff, and band 0 has 30 off nodes, so a fix checked at band 8 alone could leave band 0 outside 2 MHz.
      - medium

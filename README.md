@@ -25,12 +25,13 @@ tank_n ●──┼──────────┴─────────�
 
 ## Results
 
-Figures from the CI run of 22 December 2026 on this tree (`make test` on eight cores, 1234 s of
-wall time): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only the pending list
-open, and on the three drawn cells' configurations, which each end SIGNOFF PASS. In sultank.toml the
-gm cell, the varactor and the bank are their extracted netlists (capacitance only) and the tail and
-buffer are schematic with estimated wire loads, so every row there is marked extracted. signoff's own
-table prints such mixed runs as "on the schematic".
+Figures from the CI run of 22 December 2026 on commit 85c1675 (`make test` on eight cores, with an
+empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF PASS, and on the three drawn
+cells' configurations, which each end SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the
+bank are their extracted netlists (capacitance only) and the tail and buffer are schematic with
+estimated wire loads, so every row there is marked extracted. signoff's own table prints such mixed
+runs as "on the schematic". The model rows come from the model bench, which is built from the same
+extracted netlists, and the phase noise is a model estimate.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
@@ -42,26 +43,76 @@ table prints such mixed runs as "on the schematic".
 | kvco_min | at least 15 MHz/V | 24.67 MHz/V | fast | extracted | met |
 | kvco_max | at most 70 MHz/V | 57.23 MHz/V | slow | extracted | met |
 | trim, error after trim | at most 25 MHz | 6.42 MHz | fast | extracted | met |
+| coverage, over -40 to 85 C | at least 0 MHz | 5.6 MHz | slow, at 85 C | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39.33% | tt, sample 3 | extracted, bands bench (.ac) | met |
-| coverage | at least 0 MHz | none | | model | pending, no model yet |
-| phase_noise | at most -110 dBc/Hz | none | | model estimate | pending, no model yet |
-| model_agreement | at most 0.5% | none | | model against extracted | pending, no model yet |
-| phase_noise_stretch | at most -115 dBc/Hz | none | | model estimate | stretch, no model yet |
+| phase_noise at 1 MHz | at most -110 dBc/Hz | -116.2 dBc/Hz | fast | model estimate | met |
+| model_agreement | at most 0.5% | 0.056% | slow | model against extracted | met |
+| phase_noise_stretch | at most -115 dBc/Hz | -116.2 dBc/Hz | fast | model estimate | stretch, met |
 | pushing_stretch | at most 15 MHz/V | 42.49 MHz/V | slow | extracted | stretch, missed after three attempts |
 | settle (own row) | at most 2 MHz | 0.197 MHz | fast | extracted | met |
 | bank_stress (own row) | at least 0 mV | 16.9 mV | slow | extracted | met |
 | bank_switch_node (own row) | at most 1.95 V | 1.721 V | fast | extracted | met |
+| overlap_over_temperature (own row), nominal | at least 30% | 34.16% | slow, at 85 C | model | met |
 | main_every_corner, gm cell alone drawn | at least 300 mV | 1287 mV | slow | extracted gm cell | met |
 | main_every_corner, varactor alone drawn | at least 300 mV | 1279.9 mV | slow | extracted varactor | met |
 | main_every_corner, bank alone drawn | at least 300 mV | 1268.6 mV | slow | extracted bank | met |
 
 At tt the macro runs band 8 at 2.391 GHz 170 to 200 ns after enable. The trim picks band 6 at tt
-(2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). The bands
-bench's coverage estimate on the extracted cells is 19.1 MHz or more at every process and
-temperature end (make crossings, in the design notes); the coverage row itself waits for the model.
-Much of the supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and
-so has only 0.2 V of headroom at 1.62 V. The three attempts at it, and what was not measured, are in
-the design notes.
+(2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). Much of the
+supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and so has
+only 0.2 V of headroom at 1.62 V. The three attempts at it, and what was not measured, are in the
+design notes. As a stretch row it gates nothing, and it stays printed in signoff/pending, which
+holds no other row. doc/datasheet.md gives every row with its margin, the band table and the curves.
+
+## Model
+
+The model bench (benches/model.py, with the arithmetic in sultank/model.py) runs once a corner and
+gives the frequency of any band, tuning voltage and temperature:
+
+```
+f(band, vtune, T) = k / (2 pi sqrt(L C(band, vtune, T))),   k = sqrt(C / C_large)
+C_large = slope(vtune) C + offset(vtune) + (T - T_corner) (slope_t C + offset_t)
+```
+
+- C is the differential tank capacitance from .ac of the whole macro at its operating point, with
+  the drawn cells extracted and the inductor's own admittance taken out. The grid holds code 0 and
+  each bit alone, because the bits' steps add (within 50 ppm, by the design notes), at vtune from
+  0.3 to 1.5 V in 0.1 V steps and at -40, 27 and 85 C, quadratic in temperature between.
+- slope and offset come from 25 ns transients at bands 0 and 15 and at 0.3, 1.0 and 1.5 V, at the
+  corner's temperature, and are linear in vtune between. The temperature term comes from the top of
+  band 0 and the bottom of band 15, run again at the grid temperature farthest from the corner's.
+- Agreement compares the model with transients at bands 0 and 15 and the band whose 0.9 V frequency
+  lies nearest 2.44 GHz, at 0.4, 0.9 and 1.4 V. These points share no tuning voltage with the fit
+  points, and the bench fails if the two sets meet.
+- Coverage and the nominal overlap are taken over -40 to 85 C in steps of 5 C.
+
+The phase noise is an estimate in every place that it is printed. It is Leeson's expression plus the
+FM of the macro's own bias noise, in the band holding 2.44 GHz at 0.9 V:
+
+- Leeson's F is 1 plus the noise of the macro's devices across the tank over that of the inductor,
+  varactor and bank, from .noise at 2.44 GHz. Q and Rp come from .ac of a copy of the inductor,
+  varactor and bank on the macro's own bias nets. A is the tank's differential peak in the
+  transient at the same point, T is the corner's temperature, and f0 is 2.44 GHz.
+- The bias FM is S_f / (2 df^2). S_f comes from .noise at 1 MHz of a bench sensor that sums
+  K (v - v0) over the mean x-node voltage of each varactor slice, the tail node and vbn. The slices'
+  gains come from .ac with a DC current injected into each vvar, scaled to the model's tuning gain.
+  The tail's and vbn's gains come from transients with a DC current injected, by a central
+  difference. The testbench's own sources (the vtune source resistor, the divider) are left out.
+- The estimate leaves out flicker upconversion, noise on vtune, the devices' triode loading at the
+  swing peaks (Q is the passive tank's) and the cyclostationary noise of the core. The kit's poly
+  resistors make thermal noise in ngspice's .noise (the kit gives them no flicker noise), and the
+  bench fails if no resistor body in the varactor or the tail shows noise in the FM run.
+
+The estimate's parts in the CI run on commit 85c1675:
+
+| corner | estimate | Leeson part | bias FM part | F | Q | Rp | A (tank, peak) |
+|---|---|---|---|---|---|---|---|
+| tt | -116.6 dBc/Hz | -124.2 dBc/Hz | -117.4 dBc/Hz | 7.37 | 11.57 | 532 ohm | 1.385 V |
+| slow | -118.2 dBc/Hz | -124.7 dBc/Hz | -119.2 dBc/Hz | 7.26 | 11.66 | 536 ohm | 1.274 V |
+| fast | -116.2 dBc/Hz | -123.5 dBc/Hz | -117.1 dBc/Hz | 7.48 | 11.46 | 527 ohm | 1.413 V |
+
+The bias FM dominates. In the FM runs the tail mirror's 1.8 Mohm gate resistor gives 32 to 51% of
+S_f, and the sink and diode of pgate another 16 to 45%, both through the tail node and vbn.
 
 ## Drawn cells
 
@@ -98,8 +149,11 @@ the macro starts at its operating levels.
 A one-shot in the tail block shorts the bias filters for about 120 ns after en rises (1.15 pF and
 186 kohm, longer at the slow corner), while the varactor biases are boosted and voff is held by a
 stiff divider. The bank's bits turn on when the one-shot ends, after the tank has dropped from near
-vdd to its operating level, so the on units' switch nodes never go below ground. The frequency 170
-to 200 ns after enable lies within 2 MHz of a settled part at bands 0 and 8 (the settle row).
+vdd to its operating level, so the on units' switch nodes never go below ground. Until then the
+macro runs in band 0. When the bits turn on, 87 to 166 ns after enable by the startup runs, the
+frequency steps to the selected band and the amplitude dips below 90% of its final value for at most
+3.5 ns (to 733 mV from 1264 mV at slow and -40 C). At slow the dip comes after 150 ns. The frequency
+170 to 200 ns after enable lies within 2 MHz of a settled part at bands 0 and 8 (the settle row).
 
 ## Trim
 
@@ -112,10 +166,25 @@ python3 -m sultank.trim 3:2.52628e9 12:2.28850e9     # prints code = 6 and predi
 
 It refuses, with a message naming the reading, a missing or malformed reading, equal codes, codes
 outside 0 to 15, a frequency that is not finite and positive, a slope of the wrong sign and a target
-outside the bank. The trim budget of 25 MHz holds half a band step (about 13 MHz near 2.44 GHz, by
-the tester readings of the CI run), the fit error and the drift of a part trimmed at 27 C and 1.8 V
-and then run at -40 to 85 C and 1.62 to 1.98 V. The tuning and pushing benches measure exactly that
-case.
+outside the bank.
+
+On the tester the procedure takes a CSV file of parts, with the header
+`part,code_a,freq_a_hz,code_b,freq_b_hz` and the two readings of each part in either order:
+
+```
+python3 -m sultank.trim --batch readings.csv --out codes.csv
+```
+
+codes.csv has the header `part,code,predicted_hz` and one row for every part that was trimmed, in
+input order. Every refused part is named on standard error with its line and reason, and the other
+parts are still written. A part identifier found on more than one row is refused on every row,
+because the file does not say which readings are current. The exit status is 0 when every part was
+trimmed, 1 when any part was refused, and 2 when the file is missing, holds no parts or has the
+wrong header.
+
+The trim budget of 25 MHz holds half a band step (about 13 MHz near 2.44 GHz, by the tester
+readings of the CI run), the fit error and the drift of a part trimmed at 27 C and 1.8 V and then
+run at -40 to 85 C and 1.62 to 1.98 V. The tuning and pushing benches measure exactly that case.
 
 ## Use
 
@@ -124,13 +193,14 @@ make            # typical main bench: frequency, swing and supply current
 make layout     # draws gm_cell, varactor and bank into build/layout
 make test       # what CI runs: the unit tests, the layouts, then signoff run on every configuration
 make -j4 crossings   # the crossings of the specification's ranges, outside CI
+make figures RUN="..."   # the datasheet's plots from build/signoff/sultank, outside CI
 ```
 
 The project needs `signoff`, the sign-off command installed on these machines, along with ngspice,
 Magic, netgen, KLayout's Python module (in `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and
-Python 3 with numpy and pytest. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
-`signoff/pending`, which CI prints.
+Python 3 with numpy and pytest. The plots also need matplotlib. `signoff run` ends with one verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list in `signoff/pending`, which CI prints.
 
 ## Layout of the tree
 
@@ -138,12 +208,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 |---|---|
 | spice/ | one subcircuit a block, the top level, and each block's estimated wire loads in spice/loads |
 | layout/ | core.py, the klayout.db script that draws the gm cell, the varactor and the bank |
-| benches/ | ngspice testbenches, the command benches (tuning, pushing, settle, bands) and post-processing |
-| sultank/ | trim procedure, macro decks, band and coverage arithmetic, waveform measurements and the bank stress check |
+| benches/ | ngspice testbenches, the command benches (tuning, pushing, settle, bands, model) and post-processing |
+| sultank/ | trim procedure, macro decks, the model, band and coverage arithmetic, waveform measurements and the bank stress check |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings that make crossings runs |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes, and in doc/figures the datasheet's plots with the scripts that made them |
 
 ## Bench times
 
@@ -154,14 +224,18 @@ each corner.
 
 | bench | runs in a full sign-off of sultank.toml | CPU time of one tt corner |
 |---|---|---|
-| main | 3, and 1 more for the planted fault | 133 s |
+| main | 3, and 1 more for a planted fault | 133 s |
 | op | 3 | 9 s |
 | startup | 6 | 584 s for both temperatures |
 | tuning | 3 | 342 s |
 | pushing | 3 | 125 s |
 | settle | 3 | 492 s |
 | bands | 20 mismatch samples at tt | 38 s a sample |
+| model | 3, and 3 more for a planted fault | 330 s |
 
-The spec check of sultank.toml took 933 s of wall time on eight cores, about 100 minutes of CPU, and
-the whole CI run 1234 s. On a machine with two cores the same run should take roughly 55 minutes, by
-the CPU total; that was not run.
+The model bench's time was measured on commit 85c1675, and the others on the tree of the previous
+CI run (main has since gained three saved device currents). In the CI run on commit 85c1675 the
+spec check of sultank.toml took 1245 s of wall time on eight cores and its planted faults 324 s,
+about 132 minutes of CPU together by the table, and the whole CI run 1788 s. On a machine with two
+cores the same run should take roughly 75 minutes, by the CPU total with the three drawn cells'
+configurations; that was not run.

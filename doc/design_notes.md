@@ -1,11 +1,12 @@
 # Design notes
 
 Failures met while building the macro, each with its cause and the fix. Where a bench is named
-beside a figure (main, op, startup, tuning, pushing, settle, bands, model), it comes from that bench of this
-project, run with `signoff sim` at one corner unless a CI run or make crossings is named. Figures of
-the first cut and of the sections on the core, the bank, the varactor and the buffer are on schematic
-transistors, or come from block-level decks run outside the project while sizing them (those decks
-are not part of CI). Later figures say whether they are on the schematic or on the extracted cells.
+beside a figure (main, op, startup, tuning, pushing, settle, bands, model), it comes from that bench
+of this project, run with `signoff sim` at one corner unless a CI run or make crossings is named.
+Figures of the first cut and of the sections on the core, the bank, the varactor and the buffer are
+on schematic transistors, or come from block-level decks run outside the project while sizing them
+(those decks are not part of CI). Later figures say whether they are on the schematic or on the
+extracted cells.
 
 ## Core and tail
 
@@ -94,8 +95,8 @@ are not part of CI). Later figures say whether they are on the schematic or on t
   too close to 25 MHz. We went back to 33 fF and moved the whole range down instead, with the fixed
   MIM at 815 fF. By the 1/f^2 fit of the tester readings and the measured tuning gain, band 15 at
   1.5 V then reaches about 2.34 GHz at fast and band 0 at 0.3 V about 2.53 GHz at slow (tuning, both
-  corners, full run of 21 December). These are estimates at the corners' own temperatures; the
-  coverage row over -40 to 85 C waits for the model.
+  corners, full run of 21 December). These were estimates at the corners' own temperatures. The
+  model's coverage over -40 to 85 C is in the section Model.
 
 ## Varactor
 
@@ -179,7 +180,9 @@ row that main, op and settle print. The overlap is nominal (no mismatch samples 
 
 - The smallest coverage estimate is 19.1 MHz, at ss, 1.62 V and 85 C with resistors and capacitors
   high, at the top of band 0. It is the bands bench's small-signal frequencies times one large-signal
-  scale from a transient at band 8 and 0.9 V, so it is an estimate until the model confirms it.
+  scale from a transient at band 8 and 0.9 V. The model, with its large-signal correction fitted
+  by band, tuning voltage and temperature, puts the same case at 5.6 MHz (section Model), so this
+  estimate read about 13 MHz high.
 - The least nominal overlap is 32.6%, at ff, 1.98 V and 85 C with resistors and capacitors high,
   where the MIMs are large and the varactor's fine range is small. That case is not one of the
   overlap row's corners, and it leaves little room for mismatch.
