@@ -231,7 +231,7 @@ def main():
                 writer.writerow([code, vtune, f"{vco.frequency(code, vtune, temp):.0f}"])
     with open(workdir / "model_noise.csv", "w", newline="") as file:
         writer = csv.writer(file, lineterminator="\n")
-        writer.writerow(["offset_hz", "leeson_dbc", "bias_fm_dbc", "total_dbc"])
+        writer.writerow(["offset_hz", "leeson_estimate_dbc", "bias_fm_estimate_dbc", "total_estimate_dbc"])
         for offset, density in zip(sweep["frequency"], sweep["onoise_spectrum"]):
             thermal = model.leeson(noise_factor, temp, amplitude, parallel_resistance, q, offset_hz=offset)
             modulation = model.bias_fm(density**2, offset)
@@ -245,6 +245,8 @@ def main():
     print(f"agreement_worst_band = {worst_band}")
     print(f"agreement_worst_vtune_v = {worst_vtune:g}")
     print(f"centre_band = {centre}")
+    print("phase noise below is an estimate: Leeson's expression plus the bias FM, without flicker "
+          "upconversion, noise on vtune or the devices' triode loading at the swing peaks")
     print(f"pn_1mhz_dbc = {model.dbc(leeson + fm):.1f}")
     print(f"pn_estimate_leeson_dbc = {model.dbc(leeson):.1f}")
     print(f"pn_estimate_bias_fm_dbc = {model.dbc(fm):.1f}")

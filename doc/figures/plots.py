@@ -28,7 +28,7 @@ CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 CELLS = ("gm_cell", "varactor", "bank")
 BANDS_HEADER = ["band", "vtune_v", "frequency_hz"]
-NOISE_HEADER = ["offset_hz", "leeson_dbc", "bias_fm_dbc", "total_dbc"]
+NOISE_HEADER = ["offset_hz", "leeson_estimate_dbc", "bias_fm_estimate_dbc", "total_estimate_dbc"]
 
 MAX_BYTES = 200_000
 WIDTH_PX = 800
@@ -142,11 +142,11 @@ def phase_noise(root, out, run):
     figure, axes = plt.subplots(figsize=(WIDTH_PX / DPI, 5))
 
     for corner, data in curves.items():
-        axes.semilogx(data["offset_hz"], data["total_dbc"], color=COLOURS[corner], linewidth=1.2,
+        axes.semilogx(data["offset_hz"], data["total_estimate_dbc"], color=COLOURS[corner], linewidth=1.2,
                       label=f"{corner}, total")
     tt = curves["tt"]
-    axes.semilogx(tt["offset_hz"], tt["leeson_dbc"], "--", color=COLOURS["tt"], linewidth=1, label="tt, Leeson")
-    axes.semilogx(tt["offset_hz"], tt["bias_fm_dbc"], ":", color=COLOURS["tt"], linewidth=2, label="tt, bias FM")
+    axes.semilogx(tt["offset_hz"], tt["leeson_estimate_dbc"], "--", color=COLOURS["tt"], linewidth=1, label="tt, Leeson")
+    axes.semilogx(tt["offset_hz"], tt["bias_fm_estimate_dbc"], ":", color=COLOURS["tt"], linewidth=2, label="tt, bias FM")
     pn_limit = limit("phase_noise", "max")
     axes.plot(model.OFFSET_HZ, pn_limit, "v", color="black", markersize=8,
               label=f"limit, {pn_limit:g} dBc/Hz at {model.OFFSET_HZ / 1e6:g} MHz")
