@@ -7,7 +7,7 @@ reading of the plan against the specification added cases S1 and S2. The first c
 and run again as a designer would, and a reviewer who had no part in the revised plan read it
 against the specification, which gave L1 to L9. Each finding below keeps its failing case, the fix,
 and the test or run that covers it. The model figures named here (R3, R5 and R7) come from the CI
-run of 22 December 2026 on commit 85c1675.
+run of 22 December 2026 on commit 9f4aaff.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ tank_n ●──┼──────────┴─────────�
 
 ## Results
 
-Figures from the CI run of 22 December 2026 on commit 85c1675 (`make test` on eight cores, with an
+Figures from the CI run of 22 December 2026 on commit 9f4aaff (`make test` on eight cores, with an
 empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF PASS, and on the three drawn
 cells' configurations, which each end SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the
 bank are their extracted netlists (capacitance only) and the tail and buffer are schematic with
@@ -103,7 +103,7 @@ FM of the macro's own bias noise, in the band holding 2.44 GHz at 0.9 V:
   resistors make thermal noise in ngspice's .noise (the kit gives them no flicker noise), and the
   bench fails if no resistor body in the varactor or the tail shows noise in the FM run.
 
-The estimate's parts in the CI run on commit 85c1675:
+The estimate's parts in the CI run on commit 9f4aaff:
 
 | corner | estimate | Leeson part | bias FM part | F | Q | Rp | A (tank, peak) |
 |---|---|---|---|---|---|---|---|
@@ -233,9 +233,9 @@ each corner.
 | bands | 20 mismatch samples at tt | 38 s a sample |
 | model | 3, and 3 more for a planted fault | 330 s |
 
-The model bench's time was measured on commit 85c1675, and the others on the tree of the previous
-CI run (main has since gained three saved device currents). In the CI run on commit 85c1675 the
-spec check of sultank.toml took 1245 s of wall time on eight cores and its planted faults 324 s,
-about 132 minutes of CPU together by the table, and the whole CI run 1788 s. On a machine with two
-cores the same run should take roughly 75 minutes, by the CPU total with the three drawn cells'
-configurations; that was not run.
+The model bench's time was measured on commit 85c1675, which differs from 9f4aaff only in the
+wording of its output, and the others on the tree of the previous CI run (main has since gained
+three saved device currents). In the CI run on commit 9f4aaff the spec check of sultank.toml took
+1123 s of wall time on eight cores and its planted faults 374 s, about 132 minutes of CPU together
+by the table, and the whole CI run 1696 s. On a machine with two cores the same run should take
+roughly 75 minutes, by the CPU total with the three drawn cells' configurations; that was not run.

@@ -5,7 +5,7 @@ current-reuse cross-connected pair drives a 3 nH tank, a 4-bit MIM bank selects 
 three inversion-mode varactor slices tune within a band, and the production trim picks the band from
 two tester readings.
 
-Every figure here comes from the CI run of 22 December 2026 on commit 85c1675 (`make test` on eight
+Every figure here comes from the CI run of 22 December 2026 on commit 9f4aaff (`make test` on eight
 cores), unless another run is named. In that run the gm cell, the varactor and the bank are their
 extracted netlists (capacitance only), and the tail and bias block and the buffer are schematic with
 estimated wire loads. A row marked extracted ran on that mix of netlists. A row marked model comes
