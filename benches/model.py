@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from sultank import bands, macro, measure, model  # noqa: E402
 
-# Each transient starts from its operating point, and by 15 ns it reads within 0.1 MHz of a 45 ns run
+# Each transient starts from its operating point. At tt a 15 to 25 ns window read within 0.1 MHz of a
+# 30 to 45 ns one.
 RUN_NS = 25
 WINDOW = (15e-9, 25e-9)
 
@@ -22,8 +23,8 @@ SLICES = (
     ("slice2", "xdut.vvar2", 10e-9, "(v(xdut.xvar.x2p) + v(xdut.xvar.x2n)) / 2"),
     ("slice3", "xdut.vvar3", 10e-9, "(v(xdut.xvar.x3p) + v(xdut.xvar.x3n)) / 2"),
 )
-# The tail and vbn gains come from transients. At the small-signal operating point they read 15 to 20
-# times what the oscillating macro shows, because the swing sets the devices' mean capacitance.
+# The tail and vbn gains come from transients. At the small-signal operating point they read 5 to 8
+# times what the oscillating macro shows at tt, because the swing sets the devices' mean capacitance.
 # The swing saturates as the current rises, so the gain is taken by a central difference.
 BIAS = (
     ("tail", "xdut.tail", 125e-6, "v(xdut.tail)"),
