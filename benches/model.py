@@ -48,23 +48,13 @@ def temp_name(temp):
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
-def impedance_lines(tag, key, positive="xdut.tank_p", negative="xdut.tank_n"):
-    return [
-        f"ac lin 1 {bands.PROBE_HZ:g} {bands.PROBE_HZ:g}",
-        f"let z = v({positive}) - v({negative})",
-        "let zr = real(z)",
-        "let zi = imag(z)",
-        f'echo "{tag} {key} $&zr $&zi"',
-    ]
-
-
 def sense_lines(key):
     lines = ["op"]
     for index, (_, _, _, voltage) in enumerate(SLICES + BIAS):
         lines.append(f"let sensed{index} = {voltage}")
     values = " ".join(f"$&sensed{index}" for index in range(len(SLICES + BIAS)))
     lines.append(f'echo "op {key} {values}"')
-    return lines + impedance_lines("ac", key)
+    return lines + bands.impedance_lines("ac", key)
 
 
 def grid(workdir, supply, inductance, resistance):
@@ -101,7 +91,7 @@ def sense(workdir, supply, code, inductance, resistance):
             lines += sense_lines(f"{name}{sign}")
         lines.append(f"alter iinject_{name} dc = 0")
     lines += ["alter @iprobe[acmag] = 0", "alter @icopy[acmag] = 1"]
-    lines += impedance_lines("copy", "base", "copy_p", "copy_n")
+    lines += bands.impedance_lines("copy", "base", "copy_p", "copy_n")
 
     extra = [bands.PROBE_SOURCE, TANK_COPY]
     extra += [f"iinject_{name} 0 {node} dc 0" for name, node, _, _ in SLICES]

@@ -17,16 +17,20 @@ PROBE_SOURCE = "iprobe xdut.tank_n xdut.tank_p dc 0 ac 1"
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
 
 
-def probe_lines(code, vtune):
-    """Control lines that move vtune, run .ac at the probe frequency and echo the tank impedance."""
+def impedance_lines(tag, key, positive="xdut.tank_p", negative="xdut.tank_n"):
+    """Control lines that run .ac at the probe frequency and echo 'TAG KEY real imaginary'."""
     return [
-        f"alter vtn dc = {vtune}",
         f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-        "let z = v(xdut.tank_p) - v(xdut.tank_n)",
+        f"let z = v({positive}) - v({negative})",
         "let zr = real(z)",
         "let zi = imag(z)",
-        f'echo "point {code} {vtune} $&zr $&zi"',
+        f'echo "{tag} {key} $&zr $&zi"',
     ]
+
+
+def probe_lines(code, vtune):
+    """Control lines that move vtune and echo the tank impedance as a point."""
+    return [f"alter vtn dc = {vtune}"] + impedance_lines("point", f"{code} {vtune}")
 
 
 def inductor(text):

@@ -79,9 +79,7 @@ class Model:
         """Fits the large-signal capacitance at each tuning voltage from transients at two bands or more."""
         by_vtune = {}
         for (band, vtune), frequency in transistor_hz.items():
-            if not math.isfinite(frequency) or frequency <= 0:
-                raise ValueError(f"transient frequency at {(band, vtune)} must be finite and positive")
-            large = 1 / ((2 * math.pi * frequency) ** 2 * self.inductance)
+            large = self._large_from_transient(band, vtune, frequency)
             by_vtune.setdefault(round(vtune, 3), []).append((self.capacitance(band, vtune, temp), large))
         vtunes = sorted(by_vtune)
         if len(vtunes) < 2:
@@ -106,35 +104,41 @@ class Model:
             raise ValueError(f"the temperature term needs transients away from {self._fit[3]} C")
         small, excess = [], []
         for (band, vtune), frequency in transistor_hz.items():
-            if not math.isfinite(frequency) or frequency <= 0:
-                raise ValueError(f"transient frequency at {(band, vtune)} must be finite and positive")
-            large = 1 / ((2 * math.pi * frequency) ** 2 * self.inductance)
-            small.append(self.capacitance(band, vtune, temp))
-            excess.append((large - self._large_at_fit(band, vtune, temp)) / span)
+            large = self._large_from_transient(band, vtune, frequency)
+            capacitance = self.capacitance(band, vtune, temp)
+            small.append(capacitance)
+            excess.append((large - self._large_at_fit(vtune, capacitance)) / span)
         if len({band for band, _ in transistor_hz}) < 2:
             raise ValueError("the temperature term needs two bands or more")
         slope, offset = np.polyfit(small, excess, 1)
         self._temperature_term = (float(slope), float(offset))
 
-    def _large_at_fit(self, band, vtune, temp):
+    def _large_from_transient(self, band, vtune, frequency):
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"transient frequency at {(band, vtune)} must be finite and positive")
+        return 1 / ((2 * math.pi * frequency) ** 2 * self.inductance)
+
+    def _large_at_fit(self, vtune, capacitance):
         if self._fit is None:
             raise ValueError("the large-signal correction has not been fitted")
         vtunes, slopes, offsets, _ = self._fit
         _check_inside("vtune", vtune, vtunes)
-        capacitance = self.capacitance(band, vtune, temp)
         return float(np.interp(vtune, vtunes, slopes)) * capacitance + float(np.interp(vtune, vtunes, offsets))
 
-    def correction(self, band, vtune, temp):
-        capacitance = self.capacitance(band, vtune, temp)
+    def _correction(self, band, vtune, temp, capacitance):
         slope_t, offset_t = self._temperature_term
-        large = self._large_at_fit(band, vtune, temp) + (temp - self._fit[3]) * (slope_t * capacitance + offset_t)
+        large = self._large_at_fit(vtune, capacitance) + (temp - self._fit[3]) * (slope_t * capacitance + offset_t)
         if large <= 0:
             raise ValueError(f"large-signal capacitance at {(band, vtune)} is not positive")
         return math.sqrt(capacitance / large)
 
+    def correction(self, band, vtune, temp):
+        return self._correction(band, vtune, temp, self.capacitance(band, vtune, temp))
+
     def frequency(self, band, vtune, temp):
-        k = self.correction(band, vtune, temp)
-        return k / (2 * math.pi * math.sqrt(self.inductance * self.capacitance(band, vtune, temp)))
+        capacitance = self.capacitance(band, vtune, temp)
+        k = self._correction(band, vtune, temp, capacitance)
+        return k / (2 * math.pi * math.sqrt(self.inductance * capacitance))
 
     def tuning_gain(self, band, vtune, temp, small_signal=False, step=0.1):
         """Magnitude of df/dvtune by a central difference, in Hz/V."""
