@@ -10,7 +10,7 @@ CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot 
 all: main
 
 # Typical main bench: frequency, swing and supply current
-main:
+main: layout
 	$(SIGNOFF) sim signoff/sultank.toml main --corner tt
 
 # What CI runs

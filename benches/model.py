@@ -57,29 +57,32 @@ def sense_lines(key):
     return lines + bands.impedance_lines("ac", key)
 
 
-def grid(workdir, supply, inductance, resistance):
-    capacitance = {}
-    for temp in model.GRID_TEMPS:
-        lines = []
-        for code in model.GRID_BANDS:
-            lines.append(macro.alter_band(code, supply))
-            for vtune in model.GRID_VTUNES:
-                lines += bands.probe_lines(code, vtune)
-        name = f"grid_{temp_name(temp)}"
-        text = macro.deck(f"model grid at {temp} C", 0, model.GRID_VTUNES[0], supply, temp, "dc",
-                          "\n".join(lines), extra=bands.PROBE_SOURCE)
-        macro.run(workdir, name, text)
-        expected = [(code, vtune) for code in model.GRID_BANDS for vtune in model.GRID_VTUNES]
-        points = bands.read_points((workdir / f"{name}.log").read_text(), expected)
-        for (code, vtune), impedance in points.items():
-            capacitance[temp, code, vtune] = bands.tank_capacitance(impedance, bands.PROBE_HZ, inductance, resistance)
-    return capacitance
+def grid(workdir, supply, inductance, resistance, temp):
+    lines = []
+    for code in model.GRID_BANDS:
+        lines.append(macro.alter_band(code, supply))
+        for vtune in model.GRID_VTUNES:
+            lines += bands.probe_lines(code, vtune)
+    name = f"grid_{temp_name(temp)}"
+    text = macro.deck(f"model grid at {temp} C", 0, model.GRID_VTUNES[0], supply, temp, "dc",
+                      "\n".join(lines), extra=bands.PROBE_SOURCE)
+    macro.run(workdir, name, text)
+    expected = [(code, vtune) for code in model.GRID_BANDS for vtune in model.GRID_VTUNES]
+    points = bands.read_points((workdir / f"{name}.log").read_text(), expected)
+    return {(temp, code, vtune): bands.tank_capacitance(impedance, bands.PROBE_HZ, inductance, resistance)
+            for (code, vtune), impedance in points.items()}
 
 
-def transients(workdir, supply, code, vtunes):
-    points = macro.oscillations(workdir, f"band{code}", f"model transients in band {code}", code, vtunes,
+def transients(workdir, supply, code, vtunes, name=None):
+    points = macro.oscillations(workdir, name or f"band{code}", f"model transients in band {code}", code, vtunes,
                                 supply, None, "kick", RUN_NS, WINDOW, tank=True)
     return {(code, vtune): point for vtune, point in zip(vtunes, points)}
+
+
+def far_transient(workdir, supply, code, vtune, far):
+    (point,) = macro.oscillations(workdir, f"far_band{code}", f"model transient in band {code} at {far} C",
+                                  code, [vtune], supply, far, "kick", RUN_NS, WINDOW)
+    return {(code, vtune): point["frequency"]}
 
 
 def sense(workdir, supply, code, inductance, resistance):
@@ -115,18 +118,24 @@ def sense(workdir, supply, code, inductance, resistance):
     return model.sensitivities(steps), voltages["base"], complex(*copy)
 
 
-def bias_gains(workdir, supply, code):
-    """Gains of the tail and vbn from transients with a DC current injected into each in turn."""
+def bias_runs(workdir, supply, code):
+    """Transients with a DC current injected into the tail and into vbn, each way in turn."""
+    nodes = [node for _, node, _, _ in BIAS]
+    calls = []
+    for name, node, step, _ in BIAS:
+        for sign, current in (("plus", step), ("minus", -step)):
+            calls.append(lambda name=name, node=node, sign=sign, current=current: macro.oscillations(
+                workdir, f"inject_{name}_{sign}", f"model transient, {name} injected", code, [model.NOISE_VTUNE],
+                supply, None, "kick", RUN_NS, WINDOW, averages=nodes, extra=f"iinject_{name} 0 {node} dc {current:g}",
+            )[0])
+    return calls
+
+
+def bias_gains(points):
+    """Gains of the tail and vbn from the bias runs' points, in the order bias_runs made them."""
     nodes = [node for _, node, _, _ in BIAS]
     steps = []
-    for name, node, step, _ in BIAS:
-        points = []
-        for sign, current in (("plus", step), ("minus", -step)):
-            (point,) = macro.oscillations(workdir, f"inject_{name}_{sign}", f"model transient, {name} injected",
-                                          code, [model.NOISE_VTUNE], supply, None, "kick", RUN_NS, WINDOW,
-                                          averages=nodes, extra=f"iinject_{name} 0 {node} dc {current:g}")
-            points.append(point)
-        high, low = points
+    for high, low in zip(points[::2], points[1::2]):
         change = [high["average"][node] - low["average"][node] for node in nodes]
         steps.append((change, high["frequency"] - low["frequency"]))
     return model.sensitivities(steps)
@@ -170,29 +179,41 @@ def main():
     inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
     fit_points = [(code, vtune) for code in model.FIT_BANDS for vtune in model.FIT_VTUNES]
 
-    # SMALL-SIGNAL GRID
-    vco = model.Model(inductance, grid(workdir, supply, inductance, resistance))
-
-    # LARGE-SIGNAL CORRECTION
-    transistor = {}
-    for code in model.FIT_BANDS:
-        transistor.update(transients(workdir, supply, code, sorted(model.FIT_VTUNES + model.AGREEMENT_VTUNES)))
-    vco.fit_correction({point: transistor[point]["frequency"] for point in fit_points}, temp)
+    # SMALL-SIGNAL GRID AND LARGE-SIGNAL CORRECTION
+    # Grid, fit transients and far transients are independent, so they run side by side
     far = model.far_temperature(temp)
-    far_hz = {}
-    for code, vtune in model.TEMPERATURE_POINTS:
-        (point,) = macro.oscillations(workdir, f"far_band{code}", f"model transient in band {code} at {far} C",
-                                      code, [vtune], supply, far, "kick", RUN_NS, WINDOW)
-        far_hz[code, vtune] = point["frequency"]
+    fit_vtunes = sorted(model.FIT_VTUNES + model.AGREEMENT_VTUNES)
+    halves = [fit_vtunes[:len(fit_vtunes) // 2], fit_vtunes[len(fit_vtunes) // 2:]]
+    calls = [lambda grid_temp=grid_temp: grid(workdir, supply, inductance, resistance, grid_temp)
+             for grid_temp in model.GRID_TEMPS]
+    calls += [lambda code=code, index=index, half=half: transients(workdir, supply, code, half, f"band{code}_{index}")
+              for code in model.FIT_BANDS for index, half in enumerate(halves)]
+    calls += [lambda code=code, vtune=vtune: far_transient(workdir, supply, code, vtune, far)
+              for code, vtune in model.TEMPERATURE_POINTS]
+    results = macro.side_by_side(calls)
+    grid_count = len(model.GRID_TEMPS)
+    fit_count = 2 * len(model.FIT_BANDS)
+    capacitance = {key: value for part in results[:grid_count] for key, value in part.items()}
+    transistor = {key: value for part in results[grid_count:grid_count + fit_count] for key, value in part.items()}
+    far_hz = {key: value for part in results[grid_count + fit_count:] for key, value in part.items()}
+
+    vco = model.Model(inductance, capacitance)
+    vco.fit_correction({point: transistor[point]["frequency"] for point in fit_points}, temp)
     vco.fit_temperature(far_hz, far)
 
-    # AGREEMENT
+    # AGREEMENT AND BIAS SENSITIVITY
+    # The centre band's transients, the sensitivity run and the bias injections run side by side
     centre = vco.band_holding(model.CARRIER_HZ, temp)
     agreement_bands = sorted({bands.CODES[0], bands.CODES[-1], centre})
     agreement_points = [(code, vtune) for code in agreement_bands for vtune in model.AGREEMENT_VTUNES]
     model.check_disjoint(fit_points, agreement_points)
+    calls = [lambda: sense(workdir, supply, centre, inductance, resistance)] + bias_runs(workdir, supply, centre)
     if centre not in model.FIT_BANDS:
-        transistor.update(transients(workdir, supply, centre, list(model.AGREEMENT_VTUNES)))
+        calls.append(lambda: transients(workdir, supply, centre, list(model.AGREEMENT_VTUNES)))
+    results = macro.side_by_side(calls)
+    (slice_gains, operating, copy), injected = results[0], results[1:1 + 2 * len(BIAS)]
+    for part in results[1 + 2 * len(BIAS):]:
+        transistor.update(part)
     agreement, (worst_band, worst_vtune) = model.agreement_pct(
         {point: vco.frequency(*point, temp) for point in agreement_points},
         {point: transistor[point]["frequency"] for point in agreement_points},
@@ -202,11 +223,10 @@ def main():
     margin, margin_temp = vco.coverage_margin_hz()
 
     # PHASE NOISE ESTIMATE
-    slice_gains, operating, copy = sense(workdir, supply, centre, inductance, resistance)
     scale = (vco.tuning_gain(centre, model.NOISE_VTUNE, temp)
              / vco.tuning_gain(centre, model.NOISE_VTUNE, temp, small_signal=True))
     gains = [scale * gain for gain in slice_gains]
-    gains += bias_gains(workdir, supply, centre)
+    gains += bias_gains(injected)
     q, parallel_resistance = model.tank_q(1 / copy, bands.PROBE_HZ, inductance)
     noise_factor, frequency_psd, sweep = noise(workdir, supply, centre, gains, operating)
     amplitude = transistor[centre, model.NOISE_VTUNE]["amplitude"]

@@ -4,6 +4,8 @@ Sultank operating point against supply, band 8 at 0.9 V tuning
 .include spice/bank.spice
 .include spice/tail.spice
 .include spice/buffer.spice
+.include spice/peak_detector.spice
+.include spice/comparator.spice
 .include spice/inductor.spice
 .include spice/sultank.spice
 
@@ -21,7 +23,18 @@ rtn tune_drive vtune 1k
 iref vdd iref 50u
 riref vdd iref 10meg
 
-xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+* TRIM PINS AT THE RESET CODE
+* Code 20 (atrim4 and atrim2 high) with cal and det_clk low, each through 1 kohm, and det_out into a logic input
+rt4 vdd atrim4 1k
+rt3 atrim3 0 1k
+rt2 vdd atrim2 1k
+rt1 atrim1 0 1k
+rt0 atrim0 0 1k
+rcal cal 0 1k
+rdetclk det_clk 0 1k
+cdetout det_out 0 5f
+
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n atrim4 atrim3 atrim2 atrim1 atrim0 cal det_clk det_out sultank
 
 .control
 save v(xdut.xind.mid) v(xdut.tank_n)

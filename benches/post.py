@@ -14,6 +14,8 @@ from sultank.macro import ENABLE_S  # noqa: E402
 BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
 DISABLED = (0.2e-9, 1.8e-9)
 SWITCH_NODE = re.compile(r"[ab]\d+_\d+")
+FINAL = (220e-9, 250e-9)
+HOLD_AFTER_S = 150e-9
 
 
 def load(name):
@@ -74,8 +76,10 @@ def main_bench():
 def startup_bench():
     data = load("startup.dat")
     differential = data["v(div_p)"] - data["v(div_n)"]
-    settled = measure.t90(data["time"], differential, ENABLE_S, 220e-9, 250e-9)
+    settled = measure.t90(data["time"], differential, ENABLE_S, *FINAL)
     print(f"t90_ns = {settled * 1e9:.2f}")
+    held = measure.hold_pct(data["time"], differential, ENABLE_S + HOLD_AFTER_S, *FINAL)
+    print(f"hold_pct = {held:.1f}")
 
 
 BENCHES = {"main": main_bench, "startup": startup_bench}

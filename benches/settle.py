@@ -11,6 +11,8 @@ BANDS = (0, 8)
 VTUNE = 0.9
 STOP_NS = 205
 AFTER_ENABLE = (170e-9, 200e-9)
+# Time of the start in each run: the enable edge, or the operating point at zero
+STARTS = {"enable": macro.ENABLE_S, "settled": 0.0}
 
 
 def main():
@@ -19,18 +21,23 @@ def main():
 
     # ENABLED AGAINST SETTLED
     # Both windows lie 170 to 200 ns after the start: the enable edge in one run, the operating point in the other
+    def frequency(code, start):
+        window = tuple(STARTS[start] + time for time in AFTER_ENABLE)
+        (found,) = macro.frequencies(
+            workdir, f"{start}_{code}", f"settling bench, band {code}, {start}", code, [VTUNE],
+            supply, None, start, STOP_NS, window,
+        )
+        return found
+
+    runs = [(code, start) for code in BANDS for start in STARTS]
+    found = dict(zip(runs, macro.side_by_side([lambda run=run: frequency(*run) for run in runs])))
     errors = []
     for code in BANDS:
-        found = {}
-        for start, offset in (("enable", macro.ENABLE_S), ("settled", 0.0)):
-            window = tuple(offset + time for time in AFTER_ENABLE)
-            (found[start],) = macro.frequencies(
-                workdir, f"{start}_{code}", f"settling bench, band {code}, {start}", code, [VTUNE],
-                supply, None, start, STOP_NS, window,
-            )
-        error = (found["enable"] - found["settled"]) / 1e6
-        print(f"band{code}_enabled_ghz = {found['enable'] / 1e9:.5f}")
-        print(f"band{code}_settled_ghz = {found['settled'] / 1e9:.5f}")
+        enabled = found[code, "enable"]
+        settled = found[code, "settled"]
+        error = (enabled - settled) / 1e6
+        print(f"band{code}_enabled_ghz = {enabled / 1e9:.5f}")
+        print(f"band{code}_settled_ghz = {settled / 1e9:.5f}")
         print(f"band{code}_error_mhz = {error:.3f}")
         errors.append(abs(error))
     print(f"f_error_mhz = {max(errors):.3f}")

@@ -4,6 +4,8 @@ Sultank start-up bench, enable edge with seeded tank noise
 .include spice/bank.spice
 .include spice/tail.spice
 .include spice/buffer.spice
+.include spice/peak_detector.spice
+.include spice/comparator.spice
 .include spice/inductor.spice
 .include spice/sultank.spice
 .include benches/divider_input.spice
@@ -28,12 +30,23 @@ vtn tune_drive 0 0.9
 rtn tune_drive vtune 1k
 ctn vtune 0 10p
 
+* TRIM PINS AT THE RESET CODE
+* Code 20 (atrim4 and atrim2 high) with cal and det_clk low, each through 1 kohm, and det_out into a logic input
+rt4 band_high atrim4 1k
+rt3 atrim3 0 1k
+rt2 band_high atrim2 1k
+rt1 atrim1 0 1k
+rt0 atrim0 0 1k
+rcal cal 0 1k
+rdetclk det_clk 0 1k
+cdetout det_out 0 5f
+
 * REFERENCE CURRENT
 iref vdd iref 50u
 riref vdd iref 10meg
 
 * MACRO AND DIVIDER LOAD
-xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n atrim4 atrim3 atrim2 atrim1 atrim0 cal det_clk det_out sultank
 rwp out_p div_p 20
 rwn out_n div_n 20
 cwp div_p 0 10f

@@ -23,10 +23,16 @@ def main():
     print(f"trim_predicted_ghz = {result.predicted_hz / 1e9:.5f}")
 
     # TRIMMED PART AT THE CORNER
-    frequencies = macro.frequencies(
-        workdir, "corner", f"band {result.code} at the corner", result.code, KVCO_POINTS,
-        corner_vdd, None, "kick", macro.RUN_NS, macro.WINDOW,
-    )
+    groups = [KVCO_POINTS[index::macro.SIDE_BY_SIDE] for index in range(macro.SIDE_BY_SIDE)]
+    swept = macro.side_by_side([
+        lambda index=index, group=group: macro.frequencies(
+            workdir, f"corner_{index}", f"band {result.code} at the corner", result.code, group,
+            corner_vdd, None, "kick", macro.RUN_NS, macro.WINDOW,
+        )
+        for index, group in enumerate(groups)
+    ])
+    found = {vtune: frequency for group, values in zip(groups, swept) for vtune, frequency in zip(group, values)}
+    frequencies = [found[vtune] for vtune in KVCO_POINTS]
     trimmed = frequencies[KVCO_POINTS.index(macro.TESTER_VTUNE)]
     least, greatest = measure.tuning_gain(KVCO_POINTS, frequencies)
     print(f"corner_temp_c = {corner_temp:g}")

@@ -471,7 +471,7 @@ def varactor(layout, devices):
 
 # BANK
 
-XCFIX_SIDE = 18.1  # w and l of xcfix
+XCFIX_SIDE = 17.87  # w and l of xcfix
 UNIT_MIM_SIDE = 6.5  # w and l of every unit MIM
 XCON_SIDE = [5, 7, 10, 14]  # w and l of xcon0 to xcon3
 XBIAS_N_W = [0.5, 1, 2, 4]  # w of xbias0n to xbias3n

@@ -1,8 +1,8 @@
 .subckt bank tank_p tank_n band0 band1 band2 band3 bank_en voff vdd vss
 
 * FIXED CAPACITOR
-* Sized on the extracted cells, so that band 0 at slow and 85 C and band 15 at fast and -40 C have about equal margins
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1 $ 662 fF
+* Sized on the extracted cells and the tank bus estimate, so that band 0 at slow and 85 C and band 15 at fast and -40 C have about equal margins
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=17.87 l=17.87 $ 645 fF, 17 fF less than before the bus estimate
 
 * BIT 0 DRIVERS
 * A bit stays off until bank_en rises at the end of the enable one-shot, so its switch nodes sit at voff

@@ -1,4 +1,4 @@
-.subckt tail iref en tail vbn vbuf vvar1 vvar2 vvar3 voff bank_en vdd vss
+.subckt tail iref en atrim4 atrim3 atrim2 atrim1 atrim0 cal tail vbn vbuf vvar1 vvar2 vvar3 voff bank_en vdd vss
 
 * ENABLE LOGIC
 xinv1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,12 +22,23 @@ xinv5n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xinv5p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BANK ENABLE
-* The bank's bits turn on only when the one-shot ends, after the tank has dropped at enable. On units
-* turned on at enable were pulled 0.1 V below ground by the drop, 1.9 V from their own switch's gate.
+* The bank's bits turn on after the tank has dropped at enable. On units turned on at enable were pulled
+* 0.1 V below ground by the drop, 1.9 V from their own switch's gate. The delay is one finger of the diode
+* discharging a MIM, which spreads far less than the one-shot's resistor and capacitor, and it ends well
+* inside the one-shot, so the off nodes refill at band switching while voff is still held stiff.
+xbankpre bank_ramp en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbanksw bank_ramp en_buf bank_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbanksink bank_sink iref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, a copy of the diode
+* 2.5 pF from vdd to the sense inverter's threshold gives about 70 ns. A MIM side may not exceed 30 um.
+xcbank1 bank_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbank2 bank_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbank3 bank_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xinv6n bank_delay bank_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv6p bank_delay bank_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbenn bank_en_b en_buf bank_en_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbenm bank_en_mid delay_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbenm bank_en_mid bank_delay vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbenp bank_en_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbenq bank_en_b delay_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbenq bank_en_b bank_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbeninvn bank_en bank_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbeninvp bank_en bank_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -37,7 +48,61 @@ xrgate iref mirror_gate vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ 1.8 Mohm w
 xsgate iref fast mirror_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate against Miller kick from the tail node
 xgatedummy mirror_gate fast_b mirror_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy absorbs the switch charge
 xgateoff mirror_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmirror tail mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=336 l=0.5 nf=42 ad=48.72 as=51.04 pd=348.2 ps=364.8 $ 42 diode fingers, DIBL costs 10% at 0.25 V
+xmirror tail mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=176 l=0.5 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96 $ 22 fixed fingers of the diode's size, DIBL costs 10% at 0.25 V
+
+* TAIL SEGMENTS
+* Code 0 to 31 adds 0 to 31 fingers to the fixed 22, so code 20 gives the 42 fingers of the first cut.
+* Each segment is switched in its drain, and its gate stays on mirror_gate. Switched at their gates, the
+* 15 fingers that turn on at a step from 16 to 15 pulled the gate down by 115 mV and the core to 0.3 mA,
+* and one clock later the tank amplitude was still about 10% of the step away (tail_step, tt). An off
+* segment keeps its channel, so a step moves only about a third of its inversion charge.
+xseg0 seg0 mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xseg1 seg1 mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xseg2 seg2 mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xseg3 seg3 mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.60 pd=66.32 ps=82.90
+xseg4 seg4 mirror_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+
+* SEGMENT SWITCHES
+* 2.5 um of switch for each finger drops about 10 mV at slow, so an on segment keeps the fixed fingers' Vds
+xat0n atrim0_b atrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat0p atrim0_b atrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat0bn atrim0_buf atrim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat0bp atrim0_buf atrim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0 tail atrim0_buf seg0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xat1n atrim1_b atrim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat1p atrim1_b atrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat1bn atrim1_buf atrim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat1bp atrim1_buf atrim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 tail atrim1_buf seg1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xat2n atrim2_b atrim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat2p atrim2_b atrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat2bn atrim2_buf atrim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat2bp atrim2_buf atrim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 tail atrim2_buf seg2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xat3n atrim3_b atrim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat3p atrim3_b atrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat3bn atrim3_buf atrim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat3bp atrim3_buf atrim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3 tail atrim3_buf seg3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xat4n atrim4_b atrim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat4p atrim4_b atrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat4bn atrim4_buf atrim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat4bp atrim4_buf atrim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4 tail atrim4_buf seg4 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+
+* CALIBRATION BYPASS
+* While cal is high with en, the diode drives mirror_gate directly as in the one-shot, so the charge that a
+* segment step moves on the gate is restored within a few ns instead of the filter's 2 us.
+xcaln cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcalp cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcalnor1p cal_mid cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcalnor2p bypass en_b cal_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcalnor1n bypass cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcalnor2n bypass en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypassn bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypassp bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xscal iref bypass mirror_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcaldummy mirror_gate bypass_b mirror_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy absorbs the switch charge
 
 * PMOS DISTRIBUTION
 * pgate stays biased while en is low, and series switches turn the vbn and vbuf legs off. Gating pgate

@@ -1,5 +1,6 @@
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure, trim
@@ -11,6 +12,9 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ENABLE_S = 2.05e-9  # middle of the enable edge
 
+# Independent simulations of one bench run side by side, each on its own thread of ngspice
+SIDE_BY_SIDE = 4
+
 DECK = """Sultank {title}
 .include {header}
 .include {netlist}
@@ -19,6 +23,8 @@ DECK = """Sultank {title}
 .include {root}/spice/bank.spice
 .include {root}/spice/tail.spice
 .include {root}/spice/buffer.spice
+.include {root}/spice/peak_detector.spice
+.include {root}/spice/comparator.spice
 .include {root}/spice/inductor.spice
 .include {root}/spice/sultank.spice
 .include {root}/benches/divider_input.spice
@@ -37,12 +43,15 @@ vtn tune_drive 0 dc {vtune}
 rtn tune_drive vtune 1k
 ctn vtune 0 10p
 
+* TRIM PINS
+{trim}
+
 * REFERENCE CURRENT
 iref vdd iref 50u
 riref vdd iref 10meg
 
 * MACRO AND DIVIDER LOAD
-xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n sultank
+xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n atrim4 atrim3 atrim2 atrim1 atrim0 cal det_clk det_out sultank
 rwp out_p div_p 20
 rwn out_n div_n 20
 cwp div_p 0 10f
@@ -92,7 +101,18 @@ def alter_band(code, supply):
     return "\n".join(f"alter vb{bit} dc = {level}" for bit, level in enumerate(_levels(code, supply)))
 
 
-def deck(title, code, vtune, supply, temp, start, control, extra=""):
+RESET_TRIM = 20
+
+
+def trim_lines(code):
+    """Tail code pins through 1 kohm, with cal and det_clk low and det_out into a logic input."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"tail code {code} is outside 0 to 31")
+    lines = [f"rt{bit} {'vdd' if code >> bit & 1 else '0'} atrim{bit} 1k" for bit in range(5)]
+    return "\n".join(lines + ["rcal cal 0 1k", "rdetclk det_clk 0 1k", "cdetout det_out 0 5f"])
+
+
+def deck(title, code, vtune, supply, temp, start, control, extra="", trim=None):
     return DECK.format(
         title=title,
         header=os.environ["SIGNOFF_HEADER"],
@@ -102,6 +122,7 @@ def deck(title, code, vtune, supply, temp, start, control, extra=""):
         supply=supply,
         enable=STARTS[start].format(supply=supply),
         bands=band_lines(code, supply),
+        trim=trim if trim is not None else trim_lines(RESET_TRIM),
         vtune=vtune,
         extra=extra,
         control=control,
@@ -121,6 +142,13 @@ def run(workdir, name, text):
     )
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
+
+
+def side_by_side(calls):
+    """Results of independent calls in their order, run up to SIDE_BY_SIDE at once."""
+    with ThreadPoolExecutor(max_workers=max(1, min(SIDE_BY_SIDE, len(calls)))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window, tank=False,
@@ -171,11 +199,12 @@ WINDOW = (30e-9, 45e-9)
 
 def trim_on_tester(workdir):
     """Reads the two tester bands and returns the readings and the trim procedure's pick."""
-    readings = []
-    for code in TESTER_CODES:
+    def reading(code):
         (frequency,) = frequencies(
             workdir, f"read_{code}", f"tester reading at band {code}", code, [TESTER_VTUNE],
             TESTER_VDD, TESTER_TEMP, "kick", RUN_NS, WINDOW,
         )
-        readings.append((code, frequency))
+        return code, frequency
+
+    readings = side_by_side([lambda code=code: reading(code) for code in TESTER_CODES])
     return readings, trim.pick_code(readings)

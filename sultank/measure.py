@@ -149,6 +149,17 @@ def t90(t, v, t_enable, t_final_start, t_final_stop):
     return float(crossing - t_enable)
 
 
+def hold_pct(t, v, t_hold, t_final_start, t_final_stop):
+    """Least whole-cycle amplitude from t_hold on, as a percentage of the mean amplitude in the final window."""
+    _, centres, envelope = _cycles(t, v, t_hold, np.inf)
+
+    final = (centres >= t_final_start) & (centres <= t_final_stop)
+    if not np.any(final):
+        raise ValueError(f"no whole cycle between {t_final_start:g} and {t_final_stop:g} s")
+    held = centres >= t_hold
+    return float(100 * envelope[held].min() / envelope[final].mean())
+
+
 def tuning_gain(vtune, freq_hz):
     vtune = np.asarray(vtune, dtype=float)
     freq_hz = np.asarray(freq_hz, dtype=float)

@@ -29,3 +29,36 @@ def test_code_outside_the_bank_fails(code):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         macro.run(tmp_path, "broken", "broken deck\nr1 a\n.end\n")
+
+
+def test_trim_pins_hold_the_code():
+    lines = macro.trim_lines(20).splitlines()
+    assert lines[:5] == [
+        "rt0 0 atrim0 1k", "rt1 0 atrim1 1k", "rt2 vdd atrim2 1k", "rt3 0 atrim3 1k", "rt4 vdd atrim4 1k",
+    ]
+    assert "rcal cal 0 1k" in lines
+    assert "rdetclk det_clk 0 1k" in lines
+
+
+def test_trim_code_bits_are_not_swapped():
+    lines = macro.trim_lines(1).splitlines()
+    assert lines[0] == "rt0 vdd atrim0 1k"
+    assert lines[4] == "rt4 0 atrim4 1k"
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_code_outside_the_tail_fails(code):
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        macro.trim_lines(code)
+
+
+def test_side_by_side_keeps_the_order():
+    assert macro.side_by_side([lambda value=value: value * 2 for value in range(9)]) == list(range(0, 18, 2))
+
+
+def test_side_by_side_passes_a_failure_on():
+    def broken():
+        raise RuntimeError("ngspice failed on x.sp")
+
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        macro.side_by_side([lambda: 1, broken])

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from sultank.measure import (
-    average, envelope, frequency_hz, half_range, peak_amplitude, read_wrdata, t90, tuning_gain, worst,
+    average, envelope, frequency_hz, half_range, hold_pct, peak_amplitude, read_wrdata, t90, tuning_gain,
+    worst,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -162,6 +163,62 @@ def test_t90_final_window_past_end():
     t, v = settling(stop=100e-9)
     with pytest.raises(ValueError, match="no whole cycle"):
         t90(t, v, 0.0, 150e-9, 195e-9)
+
+
+def dipped(*dips, width=4e-9, stop=250e-9):
+    """A settled 0.8 V oscillation whose envelope falls by each (centre, depth) of dips."""
+    t = np.arange(0, stop, STEP)
+    envelope = np.full_like(t, 0.8)
+    for centre, depth in dips:
+        envelope *= 1 - depth * np.exp(-((t - centre) / width) ** 2)
+    return t, envelope * np.sin(2 * math.pi * FREQ_HZ * t)
+
+
+def test_hold_settled():
+    t, v = settling(stop=250e-9)
+    assert hold_pct(t, v, 152e-9, 220e-9, 250e-9) == pytest.approx(100, abs=0.1)
+
+
+def test_hold_still_growing():
+    # 1 - exp(-(100 - 5) / 10) is 0.99993, and the final window sees the same
+    t, v = settling(stop=250e-9)
+    assert hold_pct(t, v, 100e-9, 220e-9, 250e-9) == pytest.approx(100, abs=0.1)
+    assert hold_pct(t, v, 15e-9, 220e-9, 250e-9) == pytest.approx(100 * (1 - math.exp(-1)), abs=2)
+
+
+def test_hold_dip_after_the_hold_time_fails():
+    t, v = dipped((160e-9, 0.5))
+    assert hold_pct(t, v, 152e-9, 220e-9, 250e-9) == pytest.approx(50, abs=1.5)
+
+
+def test_hold_dip_before_the_hold_time_passes():
+    t, v = dipped((140e-9, 0.5))
+    assert hold_pct(t, v, 152e-9, 220e-9, 250e-9) > 99
+
+
+@pytest.mark.parametrize("dips", [((165e-9, 0.4), (195e-9, 0.2)), ((165e-9, 0.2), (195e-9, 0.4))])
+def test_hold_takes_the_deeper_dip_in_either_order(dips):
+    t, v = dipped(*dips)
+    assert hold_pct(t, v, 152e-9, 220e-9, 250e-9) == pytest.approx(60, abs=1.5)
+
+
+def test_hold_no_oscillation():
+    t = np.arange(0, 250e-9, STEP)
+    with pytest.raises(ValueError, match="crossings"):
+        hold_pct(t, np.full_like(t, 1e-3), 152e-9, 220e-9, 250e-9)
+
+
+def test_hold_final_window_past_end():
+    t, v = settling(stop=200e-9)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        hold_pct(t, v, 152e-9, 220e-9, 250e-9)
+
+
+def test_hold_garbled_waveform():
+    t, v = settling(stop=250e-9)
+    v[1000] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        hold_pct(t, v, 152e-9, 220e-9, 250e-9)
 
 
 # TUNING GAIN

@@ -17,11 +17,17 @@ tank_p ●──┬──────────┬─────────�
        │  │      3 slices    4 bits       │        (outside the core)
        │  gn ◄ vbn  │          │          └──► out_p, out_n ──► divider
 tank_n ●──┼──────────┴──────────┴───────────────────┘
-       │ MN nfet_01v8_lvt, gate gn
-  tail ●── 4 pF bypass
-       │ nfet_01v8_lvt mirror ◄── iref, en  (tail and bias block)
+       │ MN nfet_01v8_lvt, gate gn          tank ──► peak_detector ──► comparator ──► det_out
+  tail ●── 4 pF bypass                                                  ▲ det_clk
+       │ nfet_01v8_lvt mirror, 22 + 31 fingers ◄── iref, en, atrim4..atrim0, cal
  vss ──┴─────────────────────────────────────────────── vss
 ```
+
+An amplitude-trim loop sets the tail current. The tail mirror has 22 fixed fingers and segments of 1,
+2, 4, 8 and 16 fingers chosen by atrim4 to atrim0, a peak detector and clocked comparator tell
+whether the tank has reached its target, and amp_trim (rtl/amp_trim.sv) finds the least code that
+reaches it by successive approximation. After reset the code is 20, the 42 fingers of the core
+without the loop, and every row below is signed off at that code.
 
 ## Results
 
@@ -139,6 +145,10 @@ extraction and holds the main swing with that cell extracted and the other block
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
 | iref | input | 50 uA into the macro | reference current |
 | out_p, out_n | output | | buffered tank signal for the divider |
+| atrim4 to atrim0 | input | 1.8 V CMOS | tail code from amp_trim, 22 plus the code in mirror fingers of 50 uA, 20 after reset |
+| cal | input | 1.8 V CMOS | high while amp_trim changes the code, closes the mirror gate filter's bypass |
+| det_clk | input | 1.8 V CMOS | comparator strobe from amp_trim |
+| det_out | output | 1.8 V CMOS | high while the tank amplitude is below the target, valid one clock after det_clk rises |
 
 With en low the macro draws 76.7 uA at tt, the reference's 50 uA included (main, idd_disabled_ua,
 same run). The varactor ladder, its followers and filters, the pfet bias and voff stay on, so that

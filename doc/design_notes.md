@@ -236,3 +236,30 @@ The figures in this section are on the extracted cells. The one-off runs named b
   stays just inside the limit. The planted fault moves the bands
   instead, through the buffer's coupling MIMs, and the coverage row catches it.
 
+
+## Tank bus
+
+The three drawn cells are extracted apart, so the straps that join their tank pins to each other, to
+the buffer, to the detector and to the inductor were counted nowhere. Until a core cell draws them,
+spice/loads/tank_bus.spice carries an estimate, and every configuration includes it.
+
+We took the estimate from this floorplan of the core, with the inductor above it:
+
+| item | place |
+|---|---|
+| inductor terminals | top edge of the core, on the axis |
+| gm_cell, 53 x 59 um | below the terminals, on the axis |
+| varactor, 84 x 28 um | below the gm cell, 10 um apart |
+| bank, 158 x 58 um | below the varactor, 10 um apart, its tank straps 30 um into it |
+| buffer and peak detector | either side of the gm cell, tapped from the bus |
+
+- The bus is a pair of met5 lines, 6 um wide and 4 um apart, down the axis: 20 um from the terminals,
+  59 um over the gm cell, 10 + 28 + 10 um over the gaps and the varactor and 30 um into the bank,
+  about 157 um, plus two taps of about 10 um to the buffer and the detector, so 175 um a side.
+- By the kit's Magic extraction rules, met5 to substrate is 6.32 aF/um2 of area and 38.85 aF/um of
+  edge. Area gives 175 x 6 x 6.32 = 6.6 fF and edges 2 x 181 x 38.85 = 14.1 fF a side. The via
+  stacks down to met3 at the four cells add about 1 fF each. We carry 25 fF a side to ground and
+  3 fF between the lines, 15.5 fF of differential capacitance in all.
+- On 1418 fF that is 1.1% of the tank and 0.55% of the frequency, 13 MHz at 2.44 GHz, against a top
+  margin of 5.6 MHz at slow. The main bench at tt moved from 2.391 to 2.3785 GHz with the estimate in
+  (main, tt, extracted cells, before the re-centring).
