@@ -113,3 +113,38 @@ run of 22 December 2026 on commit 9f4aaff.
      - medium
      - The n-side MIMs are written tank_n first, so both bottom plates of a unit sit on its switch nodes.
      - ``lvs`` on the bank
+   * - V1
+     - At slow the bank's bits turned on 155 to 166 ns after enable, when the one-shot ended, and the amplitude fell to 52 to 58% of its final value after 150 ns (startup, slow, CI run on commit 9f4aaff).
+     - high
+     - bank_en has its own delay, a diode-sized finger mirrored from iref discharging 2.5 pF of MIM, about 70 ns. The filter short and the stiff voff divider still run to the one-shot's end.
+     - the project's ``startup_hold`` at every corner at -40 and 85 C, with ``settle``, ``bank_stress`` and ``bank_switch_node``
+   * - V2
+     - The straps joining the three drawn cells, the buffer, the detector and the inductor were in no netlist. A 175 um met5 bus carries about 25 fF a side, which moved band 8 at tt from 2.391 to 2.3785 GHz against 5.6 MHz of top margin at slow.
+     - high
+     - spice/loads/tank_bus.spice holds the estimate from a floorplan of the core (design notes, Tank bus) in every configuration, and the fixed MIM went from 18.1 to 17.87 um.
+     - ``coverage`` and ``overlap`` at every corner with the estimate in
+   * - A1
+     - Segments switched at their gates drain the 1.8 Mohm filtered mirror gate, so every later trial of a calibration reads low and ends at code 31.
+     - high
+     - cal closes the mirror gate filter's bypass while amp_trim works. Switching at the gates still left 10% of a 16 to 15 step after one clock with cal high, so the segments are switched in their drains, with their gates on mirror_gate.
+     - the tail_step deck at tt (design notes, Amplitude trim) and the calibration bench at every corner
+   * - A2
+     - No row is signed off at the code that a trimmed part runs, where the Leeson part and the tail's FM get worse.
+     - high
+     - Every row stays signed off at the reset code 20. Running every row at the calibrated codes (make trimmed) is the next piece of work, and the target may move with it.
+     - none yet; listed in the README and the datasheet
+   * - A3
+     - With en falling during a calibration the remaining strobes compare nothing and any code can be stored with done raised.
+     - medium
+     - en enters amp_trim through a two-flop synchroniser, start is taken only after W = 7 clocks of en, and en falling while busy restores the previous code and raises error.
+     - ``logic_bench`` (en falling at every clock of the search), ``logic_reset``, and the planted logic fault
+   * - A4
+     - An inductor Q of 9 lies beyond the code range at slow.
+     - medium
+     - 22 fixed fingers and segments of 1 to 16 fingers give 22 to 53 fingers, with code 20 the 42 of the first cut. Code 0 starts at slow at both temperatures.
+     - the least_code deck at slow; the Q spread runs (make qspread) come with the next piece of work
+   * - A5
+     - A calibration from enable adds about half an hour of CPU to a CI that already ran long stretches on three simulations.
+     - medium
+     - settle, tuning, pushing and model run their independent simulations side by side, up to four at once, each on one thread. The calibration bench runs once a corner and stops 740 ns after enable.
+     - .ci/run prints its wall time, and the README keeps each bench's time

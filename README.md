@@ -70,6 +70,28 @@ only 0.2 V of headroom at 1.62 V. The three attempts at it, and what was not mea
 design notes. As a stretch row it gates nothing, and it stays printed in signoff/pending, which
 holds no other row. doc/datasheet.md gives every row with its margin, the band table and the curves.
 
+## Amplitude trim
+
+amp_trim runs on the radio's 32 MHz clock. en enters through a two-flop synchroniser, and a start
+(which may be raised with en) is taken once en has been high for 7 clocks. From the MSB, each bit is
+set, given one clock to settle, strobed with det_clk, and kept while det_out says the amplitude is
+still below the 1.1 V target. The code then steps to the least code at or above the target and done
+rises, 10 clocks after the start, or 12 when every bit was cleared and code 0 gets one more strobe.
+low is raised when code 31 stays below the target, and en falling during a calibration restores the
+previous code and raises error. cal is high while amp_trim works and closes the mirror gate filter's
+bypass, so a code step settles in a few ns. A load copies code_in into the code.
+
+The calibration bench runs the whole macro on transistors with rtl/amp_trim.sv compiled by iverilog
+and run in Icarus through d_cosim, from enable, with start raised with en. Its rows (amplitude within
+15% of the target, done with low and error low, at most 12 clocks) hold at every corner in the CI run
+named in Results. The threshold bench drives the detector and comparator alone with a ramped sine
+through the tank's impedance. Its trip lies within 3.3% of the target at the three corners, but 2
+of 20 mismatch samples at tt miss 10%, so that row is pending (design notes, Amplitude trim).
+
+Every row is signed off at the reset code 20. The rows have not yet been run at the codes that the
+loop lands on, and the inductor's Q spread has not been run through the loop. Both are the next
+piece of work.
+
 ## Model
 
 The model bench (benches/model.py, with the arithmetic in sultank/model.py) runs once a corner and
@@ -242,6 +264,9 @@ each corner.
 | settle | 3 | 492 s |
 | bands | 20 mismatch samples at tt | 38 s a sample |
 | model | 3, and 3 more for a planted fault | 330 s |
+| calibration | 3 | 977 s for an 800 ns run (now 740 ns), on a machine busy with other runs |
+| threshold | 3, and 20 mismatch samples at tt | about 170 s, on a busy machine |
+| logic, reset | 1 each, and 1 more logic run for a planted fault | a few seconds |
 
 The model bench's time was measured on commit 85c1675, which differs from 9f4aaff only in the
 wording of its output, and the others on the tree of the previous CI run (main has since gained

@@ -263,3 +263,59 @@ We took the estimate from this floorplan of the core, with the inductor above it
 - On 1418 fF that is 1.1% of the tank and 0.55% of the frequency, 13 MHz at 2.44 GHz, against a top
   margin of 5.6 MHz at slow. The main bench at tt moved from 2.391 to 2.3785 GHz with the estimate in
   (main, tt, extracted cells, before the re-centring).
+- The fixed MIM went from 18.1 to 17.87 um, 17 fF less, for the bus and the detector's load of about
+  3 fF a side. The bank still passes DRC and LVS (signoff run of bank.toml, drc and lvs only).
+
+## Enable timing
+
+- **Bank bits on after 150 ns at slow.** The bank's bits turned on at the end of the one-shot, 155 to
+  166 ns after enable at slow, and the amplitude then fell to 52 to 58% of its final value. We added
+  the row startup_hold (from 150 ns after enable on, the amplitude stays at or above 90% of its final
+  value). bank_en now has its own delay: one diode-sized finger mirrored from iref discharges 2.5 pF
+  of MIM from vdd to a long-channel inverter's threshold, about 70 ns, which spreads far less over
+  the corners than the one-shot's resistor and capacitor. The filter short and the stiff voff divider
+  still run to the one-shot's end. startup_hold came out at 99.9% at slow and 100% at tt and fast,
+  at -40 and 85 C, with t90 of 55 to 59 ns at slow. settle gave 0.248 MHz at tt and 0.62 MHz at fast,
+  and main at slow and fast kept bank_stress (15.8 and 28 mV) and bank_switch_node (1.471 and
+  1.707 V). These are signoff sim runs of startup, settle and main on the extracted cells, made
+  while the tail was designed. settle at slow was not run then, and the CI run has it.
+
+## Amplitude trim
+
+- **Gate-switched segments starve the mirror.** The first segmented tail switched each segment's
+  gate between mirror_gate and vss. At a step from code 16 to 15 the 15 fingers that turned on pulled
+  mirror_gate down by 115 mV and the core to 0.3 mA, and one clock later the tank amplitude was still
+  about 10% of the step away, with cal closing the filter bypass (tail_step deck, tt). The segments
+  are now switched in their drains, with every gate on mirror_gate, so an off segment keeps its
+  channel and a step moves only about a third of its inversion charge. The drain switches give
+  2.5 um of width a finger, about 10 mV at slow. This departs from the plan's gate switching.
+- **Least code at slow.** Code 0 (22 fingers) starts at slow in 51 ns at -40 C and 49 ns at 85 C,
+  with a tank amplitude of 691 and 681 mV (least_code deck, signoff sim at slow).
+- **First drop resistor too small.** The detector's first threshold resistor tripped below 0.95 V,
+  because the coupling into the rectifier gates in the large-signal transient (0.74) is higher than
+  .ac shows (0.59). It was re-centred with step-amplitude runs.
+- **Detector bias collapsed at slow.** vb was fed by the pfet mirror's current less the threshold
+  current, which left vdet at 0.02 V at slow with its sinks in triode. Five feed pfets, a two-finger
+  reference and a long-channel vb diode fixed it. vdet sits at 0.2, 0.38 and 0.54 V at zero
+  amplitude at slow, tt and fast.
+- **Threshold under mismatch.** In 20 samples at tt two runs miss 10%: one trips at 941.9 mV and one
+  does not trip inside the ramp. The spread is 4 to 5% one sigma. Most of it comes from the bench's
+  copy of the iref diode, whose 3.5 mV of spread moves every current mirrored from iref by 4.8% and
+  so the threshold drop. The row stays pending. A larger iref diode or a drop set by a ratio of
+  resistors are the next attempts.
+- **Detector settling.** After a one-LSB step of 27 mV differential, 12% of the step on vdet - vthr
+  was left after 31 ns at tt, against 5%. Doubling both sinks gave 3.1 and 3.3% but moved the trip
+  out of the threshold bench's ramp, so it was reverted until the drop is re-centred.
+- **Calibration landing above the target.** In the calibration bench at tt (before the last
+  detector change) the loop landed on code 15 at 1239 mV, 12.6% above 1.1 V, because the detector in
+  the macro said "below" at 1184 and 1222 mV while the threshold bench trips at 1083 mV. The two
+  benches drive the detector differently (a sine through the tank's impedance against the running
+  core with its bias nets), and the cause is not found yet.
+- **Start lost in cosimulation.** amp_trim first took the start edge from a continuous assignment,
+  which a start moving on the clock edge in d_cosim skipped. The edge is now found in the clocked
+  block, and the logic bench checks that case. A start raised with en is held until the en window
+  opens, so that the calibration bench can raise start with en.
+- **Timestep too small in the calibration bench.** With 300 ps of d_cosim delay and 100 ps edges on
+  the logic's outputs, ngspice stopped with a timestep too small 350 ps after the clock edge that
+  began the calibration, at tt. Gear integration did not help. A 100 ps delay with 300 ps edges ran
+  through, and the bench uses that.
