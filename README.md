@@ -31,37 +31,58 @@ without the loop, and every row below is signed off at that code.
 
 ## Results
 
-Figures from the CI run of 22 December 2026 on commit 9f4aaff (`make test` on eight cores, with an
-empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF PASS, and on the three drawn
-cells' configurations, which each end SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the
-bank are their extracted netlists (capacitance only) and the tail and buffer are schematic with
-estimated wire loads, so every row there is marked extracted. signoff's own table prints such mixed
-runs as "on the schematic". The model rows come from the model bench, which is built from the same
-extracted netlists, and the phase noise is a model estimate.
+Figures from a CI run of 22 December 2026 on commit fcd0361 (.ci/run in a fresh clone on eight
+cores, with an empty HOME, 2611 s): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN
+with only the rows of signoff/pending open, and on the three drawn cells' configurations, which each
+end SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their extracted netlists
+(capacitance only), the tail, buffer, peak detector and comparator are schematic with estimated wire
+loads, and the tank bus is an estimate. signoff's own table prints such mixed runs as "on the
+schematic". The model rows come from the model bench, built from the same netlists, and the phase
+noise is a model estimate. Every row is at the reset code 20.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1346.9 mV | tt | extracted | met |
-| main_every_corner | at least 300 mV | 1269.4 mV | slow | extracted | met |
-| supply_current | at most 3.4 mA | 3.031 mA | tt | extracted | met |
-| headroom | at least 100 mV | 205.9 mV | slow | extracted | met |
-| startup, t90 after enable | at most 150 ns | 57.6 ns | slow, 85 C | extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1334.1 mV | tt | extracted | met |
+| main_every_corner | at least 300 mV | 1249.9 mV | slow | extracted | met |
+| supply_current | at most 3.4 mA | 3.016 mA | tt | extracted | met |
+| headroom | at least 100 mV | 193 mV | slow | extracted | met |
+| startup, t90 after enable | at most 150 ns | 58.97 ns | slow, 85 C | extracted | met |
 | kvco_min | at least 15 MHz/V | 24.67 MHz/V | fast | extracted | met |
-| kvco_max | at most 70 MHz/V | 57.23 MHz/V | slow | extracted | met |
-| trim, error after trim | at most 25 MHz | 6.42 MHz | fast | extracted | met |
-| coverage, over -40 to 85 C | at least 0 MHz | 5.6 MHz | slow, at 85 C | model | met |
-| overlap, 20 mismatch samples | at least 30% | 39.33% | tt, sample 3 | extracted, bands bench (.ac) | met |
-| phase_noise at 1 MHz | at most -110 dBc/Hz | -116.2 dBc/Hz | fast | model estimate | met |
-| model_agreement | at most 0.5% | 0.056% | slow | model against extracted | met |
-| phase_noise_stretch | at most -115 dBc/Hz | -116.2 dBc/Hz | fast | model estimate | stretch, met |
-| pushing_stretch | at most 15 MHz/V | 42.49 MHz/V | slow | extracted | stretch, missed after three attempts |
-| settle (own row) | at most 2 MHz | 0.197 MHz | fast | extracted | met |
-| bank_stress (own row) | at least 0 mV | 16.9 mV | slow | extracted | met |
-| bank_switch_node (own row) | at most 1.95 V | 1.721 V | fast | extracted | met |
-| overlap_over_temperature (own row), nominal | at least 30% | 34.16% | slow, at 85 C | model | met |
-| main_every_corner, gm cell alone drawn | at least 300 mV | 1287 mV | slow | extracted gm cell | met |
-| main_every_corner, varactor alone drawn | at least 300 mV | 1279.9 mV | slow | extracted varactor | met |
-| main_every_corner, bank alone drawn | at least 300 mV | 1268.6 mV | slow | extracted bank | met |
+| kvco_max | at most 70 MHz/V | 57.3 MHz/V | slow | extracted | met |
+| trim, error after trim | at most 25 MHz | 5.68 MHz | fast | extracted | met |
+| coverage, over -40 to 85 C | at least 0 MHz | 8.1 MHz | slow | model | met |
+| overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | extracted, bands bench (.ac) | met |
+| phase_noise at 1 MHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | met |
+| model_agreement | at most 0.5% | 0.057% | slow | model against extracted | met |
+| logic_bench | 0 failures | 0 of 33625 checks | | logic (Icarus) | met |
+| logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
+| five flow rows | | | | | pending, the OpenROAD flow is not built yet |
+| phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | stretch, met |
+| pushing_stretch | at most 15 MHz/V | 44.1 MHz/V | slow | extracted | stretch, missed after three attempts |
+| startup_hold (own row) | at least 90% | 99.9% | slow, 85 C | extracted | met |
+| calibration_amplitude (own row) | within 15% of 1.1 V | 9.28% | fast | transistors with logic in Icarus | met |
+| calibration_status (own row) | done, low and error low | met | every corner | transistors with logic in Icarus | met |
+| calibration_clocks (own row) | at most 12 | 10 | every corner | transistors with logic in Icarus | met |
+| threshold (own row) | within 10% | 3.26% | fast | schematic detector and comparator | met |
+| threshold_mismatch (own row), 20 samples | within 10% | one sample does not trip | tt | schematic detector and comparator | pending |
+| settle (own row) | at most 2 MHz | 0.62 MHz | fast | extracted | met |
+| bank_stress (own row) | at least 0 mV | 15.6 mV | slow | extracted | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.707 V | fast | extracted | met |
+| overlap_over_temperature (own row), nominal | at least 30% | 34.07% | slow | model | met |
+
+The cell configurations (each cell alone drawn) also end SIGNOFF PASS in that run. The CI run took
+2611 s, over the 30 minutes aimed at, and the spec check of sultank.toml alone 2012 s.
+
+The calibration bench landed as follows in that run:
+
+| corner | code | tank differential peak | core current | clocks |
+|---|---|---|---|---|
+| tt | 10 | 1150.4 mV | 1.528 mA | 10 |
+| slow | 14 | 1051.0 mV | 1.623 mA | 10 |
+| fast | 10 | 1202.1 mV | 1.558 mA | 10 |
+
+The paragraph below and the sections that follow it hold figures of the CI run on commit 9f4aaff,
+before the loop, unless they name another run.
 
 At tt the macro runs band 8 at 2.391 GHz 170 to 200 ns after enable. The trim picks band 6 at tt
 (2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). Much of the
@@ -84,7 +105,7 @@ bypass, so a code step settles in a few ns. A load copies code_in into the code.
 The calibration bench runs the whole macro on transistors with rtl/amp_trim.sv compiled by iverilog
 and run in Icarus through d_cosim, from enable, with start raised with en. Its rows (amplitude within
 15% of the target, done with low and error low, at most 12 clocks) hold at every corner in the CI run
-named in Results. The threshold bench drives the detector and comparator alone with a ramped sine
+on commit fcd0361. The threshold bench drives the detector and comparator alone with a ramped sine
 through the tank's impedance. Its trip lies within 3.3% of the target at the three corners, but 2
 of 20 mismatch samples at tt miss 10%, so that row is pending (design notes, Amplitude trim).
 

@@ -306,11 +306,11 @@ We took the estimate from this floorplan of the core, with the inductor above it
 - **Detector settling.** After a one-LSB step of 27 mV differential, 12% of the step on vdet - vthr
   was left after 31 ns at tt, against 5%. Doubling both sinks gave 3.1 and 3.3% but moved the trip
   out of the threshold bench's ramp, so it was reverted until the drop is re-centred.
-- **Calibration landing above the target.** In the calibration bench at tt (before the last
-  detector change) the loop landed on code 15 at 1239 mV, 12.6% above 1.1 V, because the detector in
-  the macro said "below" at 1184 and 1222 mV while the threshold bench trips at 1083 mV. The two
-  benches drive the detector differently (a sine through the tank's impedance against the running
-  core with its bias nets), and the cause is not found yet.
+- **Calibration landing above the target.** In a calibration bench run at tt with an earlier cut of
+  the detector, the loop landed on code 15 at 1239 mV, 12.6% above 1.1 V, while that detector's
+  threshold bench tripped at 1083 mV. With the detector as committed, the CI run on commit fcd0361
+  landed on codes 10, 14 and 10 at tt, slow and fast, at 1150, 1051 and 1202 mV (4.6, 4.5 and 9.3%
+  from the target). The gap between the two benches at fast is not explained yet.
 - **Start lost in cosimulation.** amp_trim first took the start edge from a continuous assignment,
   which a start moving on the clock edge in d_cosim skipped. The edge is now found in the clocked
   block, and the logic bench checks that case. A start raised with en is held until the en window
