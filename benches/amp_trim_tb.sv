@@ -270,13 +270,9 @@ module amp_trim_tb;
     hold(3, name);
   endtask
 
-  // START BEFORE THE EN WINDOW
-  // en is raised before edge p1, so en_sync is high from p2 and the window opens on edge pW+2. A
-  // start sampled on edge pj waits for it, so the search begins on edge p(max(j, W + 2)).
-  task automatic early_start(input int j);
-    logic [4:0] prior;
-    string name;
-    name = $sformatf("start %0d clocks after en", j);
+  // START PULSE AFTER EN
+  // en low for four clocks, then raised before edge p1, and start high for edge pj alone
+  task automatic start_after_en(input int j, output logic [4:0] prior);
     en = 1'b0;
     repeat (4) next_clock();
     prior = atrim;
@@ -286,6 +282,16 @@ module amp_trim_tb;
       next_clock();
     end
     start = 1'b0;
+  endtask
+
+  // START BEFORE THE EN WINDOW
+  // en is raised before edge p1, so en_sync is high from p2 and the window opens on edge pW+2. A
+  // start sampled on edge pj waits for it, so the search begins on edge p(max(j, W + 2)).
+  task automatic early_start(input int j);
+    logic [4:0] prior;
+    string name;
+    name = $sformatf("start %0d clocks after en", j);
+    start_after_en(j, prior);
     for (int i = j + 1; i <= W + 2; i++) begin
       check(busy === 1'b0 && cal === 1'b0 && det_clk === 1'b0 && atrim === prior,
             $sformatf("%s: taken before the en window", name));
@@ -301,15 +307,7 @@ module amp_trim_tb;
     logic [4:0] prior;
     string name;
     name = $sformatf("start %0d clocks after en, en low before the window", j);
-    en = 1'b0;
-    repeat (4) next_clock();
-    prior = atrim;
-    en = 1'b1;
-    for (int i = 1; i <= j; i++) begin
-      start = (i == j);
-      next_clock();
-    end
-    start = 1'b0;
+    start_after_en(j, prior);
     en = 1'b0;
     repeat (2) next_clock();
     en = 1'b1;

@@ -17,7 +17,8 @@ MIRROR = ["xmirror"] + [f"xseg{bit}" for bit in range(5)]
 
 PINS_IN = ["clk", "rst_n", "en", "start", "load"] + ["code_in"] * 5 + ["det_out"]
 PINS_OUT = [f"atrim{bit}" for bit in range(4, -1, -1)] + ["det_clk", "cal", "busy", "done", "low", "error"]
-STATUS = ["busy", "done", "low", "error"]
+TO_MACRO = PINS_OUT[:7]  # atrim4 to atrim0, det_clk and cal
+STATUS = PINS_OUT[7:]
 
 
 def compile_logic(workdir):
@@ -37,7 +38,7 @@ def logic_lines(supply, vvp):
     half = supply / 2
     digital_in = [f"d_{pin}" if pin != "code_in" else f"d_code{index}" for index, pin in enumerate(PINS_IN)]
     digital_out = [f"d_{pin}" for pin in PINS_OUT]
-    driven = [f"{pin}_drive" if pin.startswith("atrim") or pin in ("det_clk", "cal") else pin for pin in PINS_OUT]
+    driven = [f"{pin}_drive" for pin in TO_MACRO] + STATUS
     lines = [
         "* TESTER SIDE OF THE LOGIC",
         f"vclk clk 0 pulse(0 {supply} 10n 100p 100p 15.525n 31.25n)",
@@ -56,7 +57,7 @@ def logic_lines(supply, vvp):
         "",
         "* LOGIC INTO THE MACRO PINS",
     ]
-    lines += [f"r{pin} {pin}_drive {pin} 1k" for pin in PINS_OUT if pin.startswith("atrim") or pin in ("det_clk", "cal")]
+    lines += [f"r{pin} {pin}_drive {pin} 1k" for pin in TO_MACRO]
     lines += [f"r{pin} {pin} 0 1meg" for pin in STATUS]
     lines.append("cdetout det_out 0 5f")
     return "\n".join(lines)

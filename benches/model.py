@@ -192,7 +192,7 @@ def main():
               for code, vtune in model.TEMPERATURE_POINTS]
     results = macro.side_by_side(calls)
     grid_count = len(model.GRID_TEMPS)
-    fit_count = 2 * len(model.FIT_BANDS)
+    fit_count = len(halves) * len(model.FIT_BANDS)
     capacitance = {key: value for part in results[:grid_count] for key, value in part.items()}
     transistor = {key: value for part in results[grid_count:grid_count + fit_count] for key, value in part.items()}
     far_hz = {key: value for part in results[grid_count + fit_count:] for key, value in part.items()}

@@ -8,9 +8,7 @@ CODE_BITS = 5
 def rising_edges(t, v, level):
     """Times at which v rises through level, interpolated between samples."""
     t, v = measure._arrays(t, v)
-    above = v >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return measure._rising_crossings(t, v - level, t[0], t[-1])
 
 
 def level_at_end(t, v, level, window):
