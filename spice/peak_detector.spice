@@ -1,63 +1,63 @@
-.subckt peak_detector tank_p tank_n vdet vthr iref en vdd vss
-
-* ENABLE
-xinv1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* PMOS FEED
-xpref1 pgate_sw iref pref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
-xpref2 pref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsref pgate en_buf pgate_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpoff pgate en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfeed1 vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfeed2 vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfeed3 vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfeed4 vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfeed5 vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* REPLICA GATE LEVEL
-xdiode vb vb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.subckt peak_detector tank_p tank_n vdet vthr iref iref_diode vdd vss
 
 * THRESHOLD DROP
-xrthr vb vb_low vss sky130_fd_pr__res_high_po w=0.35 l=58.4
-xcvblow vb_low vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xsthr vb_low en_buf thr_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthr1 thr_drain iref thr_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthr2 thr_1 iref thr_2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthr3 thr_2 iref thr_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthr4 thr_3 iref thr_4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthr5 thr_4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The whole reference current passes here on its way to the tail's diode, so the drop between the
+* replica's gates and the rectifier's gates is 50 uA times this resistor, with no mirror in it.
+xrthr iref iref_diode vss sky130_fd_pr__res_high_po w=1 l=26.4 $ 8.9 kohm, 0.44 V
 
 * GATE COUPLING
-xccp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xccn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xrgp1 gate_p bias_p vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrgp2 bias_p vb_low vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrgn1 gate_n bias_n vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrgn2 bias_n vb_low vss sky130_fd_pr__res_high_po w=0.35 l=80
+xcgp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the kit's least MIM, each tank node drives two
+xcgn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xrgp gate_p iref_diode vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 47 kohm, as the source's resistor, so gate and source couple alike
+xrgn gate_n iref_diode vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* SOURCE COUPLING
+* Each follower's source takes the opposite tank node through a MIM of its gate's size, so Vgs carries
+* the differential voltage and the tank's common mode cancels
+xcsp tank_n source_p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the gate's size, for equal coupling
+xcsn tank_p source_n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * RECTIFIER
-xrectp vdd gate_p vdet vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrectn vdd gate_n vdet vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchold vdet vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xsdet vdet en_buf det_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdet1 det_drain iref det_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdet2 det_1 iref det_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdet3 det_2 iref det_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdet4 det_3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrectp vdd gate_p source_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width for the tank load, standard Vt for its lower mismatch
+xrectn vdd gate_n source_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xravp source_p peak vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 47 kohm, above the source node's reactance
+xravn source_n peak vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcpeak peak vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ takes the common mode left at f0 and 2 f0, 1.5 ns with the resistors
+xsink peak iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA, long against current mismatch
 
 * REPLICA
-xrepa vdd vb vthr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepb vdd vb vthr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcthr vthr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xsrep vthr en_buf rep_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep1 rep_drain iref rep_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrep2 rep_1 iref rep_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrep3 rep_2 iref rep_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrep4 rep_3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Eight copies of a rectifier device, each at a rectifier's current, with their gates at the reference
+* pin, so the replica adds half the rectifier pair's mismatch
+xrepa vdd iref replica_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a rectifier's size and bias
+xrepb vdd iref replica_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepc vdd iref replica_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepd vdd iref replica_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepe vdd iref replica_e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepf vdd iref replica_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepg vdd iref replica_g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreph vdd iref replica_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrava replica_a level vss sky130_fd_pr__res_high_po w=0.35 l=50 $ the rectifier's drop in its resistor
+xravb replica_b level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xravc replica_c level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xravd replica_d level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrave replica_e level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xravf replica_f level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xravg replica_g level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xravh replica_h level vss sky130_fd_pr__res_high_po w=0.35 l=50
+xclevel level vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about four times the peak node's, for four times its current
+xrepsinka level iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of the rectifier's sink
+xrepsinkb level iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepsinkc level iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepsinkd level iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BUFFERS
+* Native followers keep the comparator's inputs at 0.24 to 0.4 V with no Vt drop, and the strobe's kick
+* lands on these holds and not on the rectifier
+xbufd vdd peak vdet vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 $ 14 um2, the native has a large Vt mismatch and no longer channel
+xbufdsink vdet iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 uA, large against current mismatch
+xchold vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF against the comparator's kick, 4 ns with the follower
+xbuft vdd level vthr vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xbuftsink vthr iref_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcthr vthr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends peak_detector
