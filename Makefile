@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = signoff/sultank.toml signoff/gm_cell.toml signoff/varactor.toml signoff/bank.toml
 CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot slow_hot fast_cold
 
-.PHONY: all main test unit layout figures signoff crossings clean FORCE
+.PHONY: all main test unit layout figures signoff crossings calmismatch clean FORCE
 
 all: main
 
@@ -40,6 +40,27 @@ build/crossings/%.txt: FORCE
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/sultank_crossings.toml main op settle bands --corner $* --samples 0 -j 2 \
 	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# Calibration at tt under 10 mismatch samples of the whole macro, outside CI, three runs at a time.
+# Every run, the nominal one included, gets a line in build/calmismatch/samples.txt, and a run that
+# printed no figure shows "none" there.
+CALIBRATION_FIGURES = code amplitude_mv amplitude_error_pct status_faults loop_below_mv loop_above_mv vthr_first_mv vthr_drift_mv
+
+calmismatch:
+	rm -rf build/calmismatch
+	mkdir -p build/calmismatch
+	status=0; \
+	$(SIGNOFF) sim calmismatch/sultank_calmismatch.toml calibration --corner tt -j 3 --out build/calmismatch/runs \
+	  > build/calmismatch/sim.txt 2>&1 || status=1; \
+	for run in $$(ls build/calmismatch/runs/spec/calibration | sort -V); do \
+	  awk -v run=$$run -v wanted="$(CALIBRATION_FIGURES)" \
+	    'BEGIN { count = split(wanted, names); line = run } \
+	     $$2 == "=" { value[$$1] = $$3 } \
+	     END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
+	    build/calmismatch/runs/spec/calibration/$$run/command.log; \
+	done | tee build/calmismatch/samples.txt; \
+	grep '^row ' build/calmismatch/sim.txt; \
+	exit $$status
 
 FORCE:
 

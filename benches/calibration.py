@@ -11,6 +11,10 @@ from sultank import calibration, macro, measure  # noqa: E402
 TARGET_V = 1.10  # tank differential peak that the detector trips at
 CLOCK_S = 31.25e-9
 STOP_NS = 740
+# Under a 10 ps limit ngspice stopped with timestep too small at the start of a clock edge, and
+# 12 ps read the amplitude 5 mV low at every corner, so the limit stays at 8 ps
+STEP = "8p"
+STROBE_WINDOW_S = 5e-9  # tank and detector read over this span before a strobe
 BAND = 8
 VTUNE = 0.9
 MIRROR = ["xmirror"] + [f"xseg{bit}" for bit in range(5)]
@@ -69,11 +73,12 @@ def main():
     vvp = compile_logic(workdir)
 
     currents = [f"@m.xdut.xtail.{device}.msky130_fd_pr__nfet_01v8_lvt[id]" for device in MIRROR]
-    vectors = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(clk)", "v(det_out)", "v(det_clk)", "v(cal)"]
+    vectors = ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(xdut.vdet)", "v(xdut.vthr)", "v(clk)", "v(det_out)", "v(det_clk)"]
     vectors += [f"v(atrim{bit})" for bit in range(5)] + [f"v({pin})" for pin in STATUS]
     control = "\n".join([
         f"save {' '.join(vectors + currents)}",
-        f"tran 5p {STOP_NS}n 0 5p",
+        "option klu",
+        f"tran {STEP} {STOP_NS}n 0 {STEP}",
         f"let core = {' + '.join(currents)}",
         # Event times from the logic repeat time points, which linearize takes out
         f"linearize {' '.join(vectors)} core",
@@ -82,11 +87,27 @@ def main():
     text = macro.deck("calibration bench, amp_trim in Icarus from enable", BAND, VTUNE, supply, None,
                       "enable", control, trim=logic_lines(supply, vvp))
     macro.run(workdir, "calibration", text)
+    report(measure.read_wrdata(workdir / "calibration"), supply)
 
-    data = measure.read_wrdata(workdir / "calibration")
+
+def report(data, supply):
     result = calibration.analyse(data, supply, CLOCK_S)
+    found = calibration.strobes(data, supply, STROBE_WINDOW_S)
+    levels = calibration.detector_levels(data, found[0]["time"], result["settled_s"], STROBE_WINDOW_S)
+    below, above = calibration.loop_trip(found)
+
+    # STROBES
+    # Information lines, kept out of the "name = number" form so that they are not taken as figures
+    for number, strobe in enumerate(found, 1):
+        print(f"strobe {number} at {strobe['time'] * 1e9:.1f} ns: code {strobe['code']}, "
+              f"amplitude {strobe['amplitude'] * 1e3:.1f} mV, det_out {strobe['det_out']}")
+    print(f"vdet - vthr {levels['margin_settled'] * 1e3:.1f} mV after done, "
+          f"{levels['margin_end'] * 1e3:.1f} mV at the end")
+
+    # FIGURES
     print(f"code = {result['code']}")
     print(f"clocks = {result['clocks']}")
+    print(f"strobes = {len(found)}")
     print(f"start_ns = {result['start_s'] * 1e9:.1f}")
     print(f"done_ns = {result['done_s'] * 1e9:.1f}")
     print(f"done = {result['done']}")
@@ -96,6 +117,14 @@ def main():
     print(f"amplitude_mv = {result['amplitude'] * 1e3:.1f}")
     print(f"amplitude_error_pct = {abs(result['amplitude'] / TARGET_V - 1) * 100:.2f}")
     print(f"core_ma = {result['core'] * 1e3:.3f}")
+    if below is not None:
+        print(f"loop_below_mv = {below * 1e3:.1f}")
+    if above is not None:
+        print(f"loop_above_mv = {above * 1e3:.1f}")
+    print(f"vthr_first_mv = {levels['vthr_first'] * 1e3:.1f}")
+    print(f"vthr_end_mv = {levels['vthr_end'] * 1e3:.1f}")
+    print(f"vthr_drift_mv = {abs(levels['vthr_end'] - levels['vthr_first']) * 1e3:.2f}")
+    print(f"margin_drift_mv = {abs(levels['margin_end'] - levels['margin_settled']) * 1e3:.2f}")
 
 
 if __name__ == "__main__":
