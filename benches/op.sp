@@ -38,7 +38,9 @@ xdut vdd 0 en band3 band2 band1 band0 vtune iref out_p out_n atrim4 atrim3 atrim
 
 .control
 save v(xdut.xind.mid) v(xdut.tank_n)
-dc vdrop 0 -0.8 -0.005
+* About half the points need gmin stepping, so the sweep takes 10 mV steps. The knee is
+* interpolated between points and moved by 0.02 mV against 5 mV steps at tt.
+dc vdrop 0 -0.8 -0.01
 let stack = (v(xdut.xind.mid) - v(xdut.tank_n))/3.77
 let nominal = stack[0]
 meas dc knee when stack=0.95*nominal fall=1

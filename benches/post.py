@@ -16,6 +16,7 @@ DISABLED = (0.2e-9, 1.8e-9)
 SWITCH_NODE = re.compile(r"[ab]\d+_\d+")
 FINAL = (220e-9, 250e-9)
 HOLD_AFTER_S = 150e-9
+OSCILLATING = (170e-9, 200e-9)
 
 
 def load(name):
@@ -23,7 +24,7 @@ def load(name):
 
 
 def main_bench():
-    window = (170e-9, 200e-9)
+    window = OSCILLATING
     data = load("main.dat")
     time = data["time"]
     differential = data["v(div_p)"] - data["v(div_n)"]

@@ -11,6 +11,9 @@ BANDS = (0, 8)
 VTUNE = 0.9
 STOP_NS = 205
 AFTER_ENABLE = (170e-9, 200e-9)
+# A 10 ps step lowers every frequency by 3 to 4.5 MHz against 5 ps, nearly the same in both runs of a
+# band, so the error between them moved by under 0.1 MHz at tt and slow
+STEP_PS = 10
 # Time of the start in each run: the enable edge, or the operating point at zero
 STARTS = {"enable": macro.ENABLE_S, "settled": 0.0}
 
@@ -25,7 +28,7 @@ def main():
         window = tuple(STARTS[start] + time for time in AFTER_ENABLE)
         (found,) = macro.frequencies(
             workdir, f"{start}_{code}", f"settling bench, band {code}, {start}", code, [VTUNE],
-            supply, None, start, STOP_NS, window,
+            supply, None, start, STOP_NS, window, step_ps=STEP_PS,
         )
         return found
 

@@ -55,19 +55,22 @@ xdiv div_p div_n vdd_div 0 divider_input
 
 * TANK NOISE
 * Devices are silent in a transient, so the tank's own noise is injected as a seeded white current
-* across the tank nodes, sampled every 10 ps (50 GHz bandwidth)
-inoise xdut.tank_p xdut.tank_n dc 0 ac 1 trrandom(2 10p 0 {noise_rms})
+* across the tank nodes, a new sample every 50 ps (10 GHz bandwidth, 0.2 dB down at 2.44 GHz).
+* Every sample is a breakpoint that restarts the integration with a short first-order step, so
+* samples every 10 ps took 2.5 times the steps that the step limit alone asks for.
+inoise xdut.tank_p xdut.tank_n dc 0 ac 1 trrandom(2 50p 0 {noise_rms})
 
 .control
 noise v(xdut.tank_p, xdut.tank_n) inoise lin 1 2.44g 2.44g
 setplot noise1
 let density = mean(inoise_spectrum)
-let rms = density*sqrt(0.5/10p)
+let rms = density*sqrt(0.5/50p)
 echo "tank noise density $&density A/rtHz, injected rms $&rms A"
 alterparam noise_rms = $&rms
 reset
 save v(div_p) v(div_n)
-tran 5p 250n 0 5p
+* t90 and hold read only the envelope, which a 10 ps step keeps within 0.1 ns and 0.1% of a 5 ps one
+tran 10p 250n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(div_p) v(div_n)

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 from sultank import macro, measure, trim  # noqa: E402
 
 KVCO_POINTS = [round(0.4 + 0.1 * step, 1) for step in range(11)]
+GROUPS = 4  # ngspice runs for the KVCO points
 
 
 def main():
@@ -23,7 +24,7 @@ def main():
     print(f"trim_predicted_ghz = {result.predicted_hz / 1e9:.5f}")
 
     # TRIMMED PART AT THE CORNER
-    groups = [KVCO_POINTS[index::macro.SIDE_BY_SIDE] for index in range(macro.SIDE_BY_SIDE)]
+    groups = [KVCO_POINTS[index::GROUPS] for index in range(GROUPS)]
     swept = macro.side_by_side([
         lambda index=index, group=group: macro.frequencies(
             workdir, f"corner_{index}", f"band {result.code} at the corner", result.code, group,

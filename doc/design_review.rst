@@ -148,3 +148,18 @@ run of 22 December 2026 on commit 9f4aaff.
      - medium
      - settle, tuning, pushing and model run their independent simulations side by side, up to four at once, each on one thread. The calibration bench runs once a corner and stops 740 ns after enable.
      - .ci/run prints its wall time, and the README keeps each bench's time
+   * - V4
+     - The current-reuse tank is not symmetric (at slow tank_p rises 603 mV and tank_n 510 mV above their means, with 35 mV of second-harmonic common mode), and the rectifier's shared source followed the larger excursion. The loop landed 4.6% above, 4.5% below and 9.3% above the target while the threshold bench tripped 1.5% below to 3.3% above (CI run on commit d2cadda).
+     - high
+     - Each follower takes its gate from one tank node and its source from the other through equal 1 x 1 um MIMs, so its Vgs carries the differential voltage, and the two half-wave peaks are averaged. The threshold bench drives a sine and the tank's own shape at each corner, and the calibration bench prints every strobe.
+     - ``threshold`` (sine and shape) and ``calibration_amplitude`` at 5% at every corner, and the loop's trip against the threshold bench's in the design notes
+   * - V5
+     - The detector was switched off with en and its threshold node had a 66 ns filter, so vthr was still rising at the first strobe (0.431 V against 0.447 V at the end, slow) and vdet - vthr drifted by 5 to 8 mV after done, about 6% of amplitude.
+     - high
+     - The detector has no enable and runs from the iref pin, which flows with en low, and its own time constants are 0.3 to 4 ns. It costs 14 uA with en low at tt.
+     - the project's ``calibration_detector_settled`` (vthr within 1 mV from the first strobe to the end) at every corner
+   * - V6
+     - A full CI took 16,600 s of CPU on eight cores (commit d2cadda), past CI's 2-hour stop on a two-core machine.
+     - high
+     - A CPU budget of 10,000 s for a full CI, printed by .ci/run. The threshold bench steps its amplitude once a clock in a coarse and a fine pass at a 20 ps step, and the calibration bench runs at an 8 ps step with KLU, each checked against a 5 ps run. The other shortened benches are named in the README.
+     - .ci/run prints its wall and CPU time, and the README keeps each bench's time

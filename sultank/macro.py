@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ENABLE_S = 2.05e-9  # middle of the enable edge
+STEP_PS = 5  # transient step limit
 
-# Independent simulations of one bench run side by side, each on its own thread of ngspice
-SIDE_BY_SIDE = 4
+# Independent simulations of one bench run side by side, each on its own thread of ngspice. A shared
+# machine can lower the count with SULTANK_SIDE_BY_SIDE, which leaves every figure the same.
+SIDE_BY_SIDE = int(os.environ.get("SULTANK_SIDE_BY_SIDE", "4"))
 
 DECK = """Sultank {title}
 .include {header}
@@ -152,19 +154,20 @@ def side_by_side(calls):
 
 
 def oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window, tank=False,
-                 averages=(), extra=""):
+                 averages=(), extra="", step_ps=None):
     """Frequency at the divider input, in a window of each transient, for each tuning voltage.
 
     With tank set, each point also gives the differential peak amplitude across the tank, and each
-    node in averages gives its mean voltage over the window.
+    node in averages gives its mean voltage over the window. step_ps replaces the step limit.
     """
+    step = STEP_PS if step_ps is None else step_ps
     nodes = ["div_p", "div_n"] + (["xdut.tank_p", "xdut.tank_n"] if tank else []) + list(averages)
     vectors = " ".join(f"v({node})" for node in nodes)
     control = "\n".join([
         f"save {vectors}",
         f"foreach point {' '.join(f'{vtune:.2f}' for vtune in vtunes)}",
         "  alter vtn dc = $point",
-        f"  tran 5p {stop_ns}n 0 5p",
+        f"  tran {step}p {stop_ns}n 0 {step}p",
         f"  wrdata {name}_$point {vectors}",
         "end",
     ])
@@ -182,8 +185,9 @@ def _oscillation(path, window, tank, averages):
     return point
 
 
-def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window):
-    points = oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window)
+def frequencies(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window, step_ps=None):
+    points = oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_ns, window,
+                          step_ps=step_ps)
     return [point["frequency"] for point in points]
 
 
@@ -193,8 +197,10 @@ TESTER_TEMP = 27
 TESTER_VDD = 1.8
 TESTER_CODES = (3, 12)
 TESTER_VTUNE = 0.9
-RUN_NS = 45
-WINDOW = (30e-9, 45e-9)
+# Each run starts from its operating point with the biases settled. Against a 30 to 45 ns window, a
+# 20 to 30 ns one moved KVCO by up to 0.8 MHz/V at slow, where a 15 to 25 ns one moved it by 1.6.
+RUN_NS = 30
+WINDOW = (20e-9, 30e-9)
 
 
 def trim_on_tester(workdir):

@@ -1,3 +1,5 @@
+import importlib
+
 import pytest
 
 from sultank import macro
@@ -62,3 +64,35 @@ def test_side_by_side_passes_a_failure_on():
 
     with pytest.raises(RuntimeError, match="ngspice failed"):
         macro.side_by_side([lambda: 1, broken])
+
+
+def test_side_by_side_count_follows_the_environment(monkeypatch):
+    monkeypatch.setenv("SULTANK_SIDE_BY_SIDE", "2")
+    try:
+        assert importlib.reload(macro).SIDE_BY_SIDE == 2
+    finally:
+        monkeypatch.delenv("SULTANK_SIDE_BY_SIDE")
+        importlib.reload(macro)
+    assert macro.SIDE_BY_SIDE == 4
+
+
+class Stop(Exception):
+    pass
+
+
+def test_step_limit_reaches_the_transient(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = []
+
+    def capture(workdir, name, text):
+        decks.append(text)
+        raise Stop
+
+    monkeypatch.setattr(macro, "run", capture)
+    for step in (None, 10):
+        with pytest.raises(Stop):
+            macro.frequencies(tmp_path, "point", "step test", 8, [0.9], 1.8, None, "kick", 25, (15e-9, 25e-9),
+                              step_ps=step)
+    assert f"tran {macro.STEP_PS}p 25n 0 {macro.STEP_PS}p" in decks[0]
+    assert "tran 10p 25n 0 10p" in decks[1]

@@ -298,19 +298,17 @@ We took the estimate from this floorplan of the core, with the inductor above it
   current, which left vdet at 0.02 V at slow with its sinks in triode. Five feed pfets, a two-finger
   reference and a long-channel vb diode fixed it. vdet sits at 0.2, 0.38 and 0.54 V at zero
   amplitude at slow, tt and fast.
-- **Threshold under mismatch.** In 20 samples at tt two runs miss 10%: one trips at 941.9 mV and one
-  does not trip inside the ramp. The spread is 4 to 5% one sigma. Most of it comes from the bench's
-  copy of the iref diode, whose 3.5 mV of spread moves every current mirrored from iref by 4.8% and
-  so the threshold drop. The row stays pending. A larger iref diode or a drop set by a ratio of
-  resistors are the next attempts.
-- **Detector settling.** After a one-LSB step of 27 mV differential, 12% of the step on vdet - vthr
-  was left after 31 ns at tt, against 5%. Doubling both sinks gave 3.1 and 3.3% but moved the trip
-  out of the threshold bench's ramp, so it was reverted until the drop is re-centred.
-- **Calibration landing above the target.** In a calibration bench run at tt with an earlier cut of
-  the detector, the loop landed on code 15 at 1239 mV, 12.6% above 1.1 V, while that detector's
-  threshold bench tripped at 1083 mV. With the detector as committed, the CI run on commit fcd0361
-  landed on codes 10, 14 and 10 at tt, slow and fast, at 1150, 1051 and 1202 mV (4.6, 4.5 and 9.3%
-  from the target). The gap between the two benches at fast is not explained yet.
+- **Threshold under mismatch (first detector).** In 20 samples at tt two runs missed 10%: one
+  tripped at 941.9 mV and one did not trip inside the ramp. The spread was 4 to 5% one sigma, most of
+  it from the bench's copy of the iref diode, whose 3.5 mV of spread moved every current mirrored
+  from iref by 4.8% and so the threshold drop. Fixed by the differential detector below.
+- **Detector settling (first detector).** After a one-LSB step of 27 mV differential, 12% of the step
+  on vdet - vthr was left after 31 ns at tt, against 5%. Doubling both sinks gave 3.1 and 3.3% but
+  moved the trip out of the threshold bench's ramp. Fixed by the differential detector below.
+- **Calibration landing off the target (first detector).** The CI run on commit fcd0361 landed on
+  codes 10, 14 and 10 at tt, slow and fast, at 1150, 1051 and 1202 mV (4.6, 4.5 and 9.3% from the
+  target), while the threshold bench tripped 1.5% below to 3.3% above. The tank's asymmetry was the
+  cause, as the next section shows.
 - **Start lost in cosimulation.** amp_trim first took the start edge from a continuous assignment,
   which a start moving on the clock edge in d_cosim skipped. The edge is now found in the clocked
   block, and the logic bench checks that case. A start raised with en is held until the en window
@@ -319,3 +317,72 @@ We took the estimate from this floorplan of the core, with the inductor above it
   the logic's outputs, ngspice stopped with a timestep too small 350 ps after the clock edge that
   began the calibration, at tt. Gear integration did not help. A 100 ps delay with 300 ps edges ran
   through, and the bench uses that.
+
+## Differential detector
+
+Unless a run is named, the figures here come from signoff sim runs of the threshold bench, scratch
+copies of the tail_step deck and whole-macro runs from enable, made while the detector was designed
+on the tree that became commit 2020de1 (schematic detector and comparator, extracted gm cell,
+varactor and bank).
+
+- **Detector followed the larger single-ended excursion.** The first detector's two followers shared
+  one source node, so vdet followed the larger of the two single-ended peaks. The current-reuse tank
+  is not symmetric (at slow, code 14, tank_p rises 603 mV and tank_n 510 mV above their means, with
+  35 mV of second-harmonic common mode), and the loop tripped 6 to 8% away from the threshold bench's
+  pure sine. Each follower now takes its gate from one tank node and its source from the other
+  through equal 1 x 1 um MIMs, so its Vgs carries about 0.45 (tank_p - tank_n) and the common mode
+  cancels. The two source nodes hold the two half-waves and are averaged through equal 47 kohm
+  resistors into a small hold, which a native follower buffers for the comparator. The replica is
+  the same path at DC. The threshold bench's trips for its sine and for the tank's own shape lie
+  within 0.7% of each other at every corner.
+- **Threshold drop moved with the iref diode's mismatch.** The drop was a mirrored current times a
+  resistor. The whole reference current now passes a 26.4 um high-po resistor between the iref pin
+  and the tail's diode, so the drop is 50 uA times R with no mirror in it. The rectifier gates are
+  biased from the diode end and the replica gates from the pin end. The pin sits at 1.096, 1.189 and
+  1.002 V at tt, slow and fast (operating point), at least 0.43 V below vdd.
+- **Small sinks dominated the mismatch.** With 0.42 x 0.5 um sinks and buffers, 20 samples at tt
+  still spread 4% one sigma, because a sink that small moves its weak-inversion current by 20 to 30%
+  and so its follower's Vgs. The sinks are now long devices (2 x 7 and 4 x 4.8 um), the replica has
+  eight copies of a rectifier device, the rectifiers are standard Vt (3.4 against 5.5 mV um for lvt)
+  and the native buffers are 16 x 0.9 um. In 20 samples at tt the spread is 2.9% one sigma and the
+  worst sample trips 5.1% below the target (threshold bench, sample 17, 1043.6 mV with the shape).
+- **Detector still starting at the first strobe.** The first detector was switched off with en and
+  its threshold node was filtered by 58 kohm into 200 fF. The new one has no enable. It runs from the
+  iref pin, which flows with en low, and its own time constants are 0.3 to 4 ns. In whole-macro runs
+  from enable at codes 10, 14 and 10, vdet - vthr at 290 ns lies within 0.03 mV of its value at 380
+  to 400 ns at every corner. Staying on costs 14.2 uA with en low at tt (operating point of the whole
+  macro with en low, 147.5 against 133.4 uA in the same deck with the first detector).
+- **One-LSB step.** With cal high at tt, a step from code 15 to 16 leaves -0.53% of the step on
+  vdet - vthr one clock later, and a step from 16 to 15 leaves -0.71% (scratch copies of tail_step,
+  the small negative figures are overshoot).
+- **Tank load over budget.** Each tank node now drives two coupled nodes, so the coupling MIMs are the
+  kit's least (1 x 1 um) and the rectifiers 0.42 um wide. The load a side is 2.67 fF at a 1.1 V swing
+  and 3.01 fF at rest at tt, and 3.06 and 3.54 fF at slow, where the small MIMs read 31% high. That is
+  over the 3 fF of the budget at rest at tt and at slow, about 0.2 MHz at the top of band 0, and it
+  stays listed in signoff/pending.
+- **Threshold corners.** The trip moves from -4.2% at slow to +5.4% at fast (sine). The high-po
+  corner (+10% at slow with its temperature coefficient) and the 1 x 1 um MIM corner (+31%, which
+  raises the coupling) pull against each other, and the rectifier's conduction drop grows with
+  temperature.
+- **Current with en high.** Detector and comparator draw 26.6, 26.6 and 27.5 uA at tt, slow and fast
+  with a strobe every clock (threshold bench), against 30 uA.
+- **Threshold bench cost.** The bench steps the amplitude once a clock, 2.4% a step in a coarse pass
+  and 0.4% in a fine pass, for a sine and for the tank's shape, and a run that finds no trip fails.
+  At tt a 20 ps step limit gives 1097.8 and 1095.4 mV for the sine and the shape, against 1099.4 and
+  1099.1 mV at 5 ps, for 33 s of CPU against 140 s. The old bench took about 290 s at tt on a busy
+  machine.
+- **The tank's shape.** The threshold bench types in the Fourier components of tank_p and tank_n over
+  250 to 400 ns of whole-macro runs from enable at band 8 and 0.9 V, at code 10 at tt and fast and
+  code 14 at slow, where the first detector's loop landed. tt and slow ran with the first detector
+  and fast with the new one. The bench reproduces the differential harmonics within 1% and the common
+  mode 7 to 19% low, because the common mode goes in through the tank's 5.15 kohm resistors. The
+  loop now lands on other codes (below), so the shape should be taken again at those codes.
+
+## Calibration bench cost
+
+The calibration bench ran at a 5 ps step limit for about 1760 s of CPU at tt on a busy machine. With
+KLU, a 5 ps limit gave the same code and amplitude for 8% less. At 8 ps with KLU the codes stay the
+same and the amplitude lies within 1.1 mV of the 5 ps run at every corner (1150.5, 1050.6 and 1201.0
+mV at tt, slow and fast with the first detector) for 0.62 of the CPU. At 12 ps the amplitude read 5
+to 6 mV low at every corner, and at 10 ps ngspice stopped with a timestep too small at the start of a
+clock edge, with either solver. The bench runs at 8 ps with KLU.
