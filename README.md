@@ -31,55 +31,57 @@ without the loop, and every row below is signed off at that code.
 
 ## Results
 
-Figures from a CI run of 22 December 2026 on commit fcd0361 (.ci/run in a fresh clone on eight
-cores, with an empty HOME, 2611 s): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN
-with only the rows of signoff/pending open, and on the three drawn cells' configurations, which each
-end SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their extracted netlists
-(capacitance only), the tail, buffer, peak detector and comparator are schematic with estimated wire
-loads, and the tank bus is an estimate. signoff's own table prints such mixed runs as "on the
-schematic". The model rows come from the model bench, built from the same netlists, and the phase
-noise is a model estimate. Every row is at the reset code 20.
+Figures from a CI run of 22 December 2026 on commit 48d5288 (.ci/run in a fresh clone on eight
+cores, with an empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only
+the rows of signoff/pending open, and on the three drawn cells' configurations. In sultank.toml the
+gm cell, the varactor and the bank are their extracted netlists (capacitance only), the tail,
+buffer, peak detector and comparator are schematic with estimated wire loads, and the tank bus is an
+estimate. signoff's own table prints such mixed runs as "on the schematic". The model rows come
+from the model bench, built from the same netlists, and the phase noise is a model estimate. Every
+row is at the reset code 20, except the calibration rows, which end at the code that the loop picks.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1334.1 mV | tt | extracted | met |
-| main_every_corner | at least 300 mV | 1249.9 mV | slow | extracted | met |
-| supply_current | at most 3.4 mA | 3.016 mA | tt | extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1332.8 mV | tt | extracted | met |
+| main_every_corner | at least 300 mV | 1248.1 mV | slow | extracted | met |
+| supply_current | at most 3.4 mA | 3.003 mA | tt | extracted | met |
 | headroom | at least 100 mV | 193 mV | slow | extracted | met |
-| startup, t90 after enable | at most 150 ns | 58.97 ns | slow, 85 C | extracted | met |
-| kvco_min | at least 15 MHz/V | 24.67 MHz/V | fast | extracted | met |
-| kvco_max | at most 70 MHz/V | 57.3 MHz/V | slow | extracted | met |
-| trim, error after trim | at most 25 MHz | 5.68 MHz | fast | extracted | met |
-| coverage, over -40 to 85 C | at least 0 MHz | 8.1 MHz | slow | model | met |
+| startup, t90 after enable | at most 150 ns | 58.52 ns | slow, 85 C | extracted | met |
+| kvco_min | at least 15 MHz/V | 24.62 MHz/V | fast | extracted | met |
+| kvco_max | at most 70 MHz/V | 57.71 MHz/V | slow | extracted | met |
+| trim, error after trim | at most 25 MHz | 5.65 MHz | fast | extracted | met |
+| coverage, over -40 to 85 C | at least 0 MHz | 7.9 MHz | slow | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | extracted, bands bench (.ac) | met |
 | phase_noise at 1 MHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | met |
 | model_agreement | at most 0.5% | 0.057% | slow | model against extracted | met |
-| logic_bench | 0 failures | 0 of 33625 checks | | logic (Icarus) | met |
+| logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | five flow rows | | | | | pending, the OpenROAD flow is not built yet |
 | phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | stretch, met |
-| pushing_stretch | at most 15 MHz/V | 44.1 MHz/V | slow | extracted | stretch, missed after three attempts |
-| startup_hold (own row) | at least 90% | 99.9% | slow, 85 C | extracted | met |
-| calibration_amplitude (own row) | within 15% of 1.1 V | 9.28% | fast | transistors with logic in Icarus | met |
+| pushing_stretch | at most 15 MHz/V | 44.51 MHz/V | slow | extracted | stretch, missed after three attempts |
+| startup_hold (own row) | at least 90% | 99.8% | fast, 85 C | extracted | met |
+| calibration_amplitude (own row) | within 5% of 1.1 V | 4.51% | fast | transistors with logic in Icarus | met |
 | calibration_status (own row) | done, low and error low | met | every corner | transistors with logic in Icarus | met |
 | calibration_clocks (own row) | at most 12 | 10 | every corner | transistors with logic in Icarus | met |
-| threshold (own row) | within 10% | 3.26% | fast | schematic detector and comparator | met |
-| threshold_mismatch (own row), 20 samples | within 10% | one sample does not trip | tt | schematic detector and comparator | pending |
-| settle (own row) | at most 2 MHz | 0.62 MHz | fast | extracted | met |
-| bank_stress (own row) | at least 0 mV | 15.6 mV | slow | extracted | met |
-| bank_switch_node (own row) | at most 1.95 V | 1.707 V | fast | extracted | met |
-| overlap_over_temperature (own row), nominal | at least 30% | 34.07% | slow | model | met |
+| calibration_detector_settled (own row) | vthr within 1 mV | 0.04 mV | slow | transistors with logic in Icarus | met |
+| threshold (own row), sine and tank shape | within 10% | 5.39% | fast, sine | schematic detector and comparator | met |
+| threshold_mismatch (own row), 20 samples | within 10% | 5.12% | tt, sample 17, shape | schematic detector and comparator | met |
+| settle (own row) | at most 2 MHz | 0.548 MHz | fast | extracted | met |
+| bank_stress (own row) | at least 0 mV | 15.9 mV | slow | extracted | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.680 V | fast | extracted | met |
+| overlap_over_temperature (own row), nominal | at least 30% | 34.11% | slow | model | met |
 
-The cell configurations (each cell alone drawn) also end SIGNOFF PASS in that run. The CI run took
-2611 s, over the 30 minutes aimed at, and the spec check of sultank.toml alone 2012 s.
+The calibration bench landed as follows in that run, with the loop's trip (between the highest
+amplitude read below the target and the lowest read at or above it) beside the threshold bench's:
 
-The calibration bench landed as follows in that run:
+| corner | code | tank differential peak | core current | clocks | loop's trip between | threshold bench, sine and shape |
+|---|---|---|---|---|---|---|
+| tt | 8 | 1103.7 mV | 1.437 mA | 10 | 1078.4 and 1102.1 mV | 1097.8 and 1095.4 mV |
+| slow | 15 | 1067.9 mV | 1.660 mA | 10 | 1049.7 and 1068.9 mV | 1053.9 and 1053.7 mV |
+| fast | 8 | 1149.6 mV | 1.465 mA | 10 | 1121.1 and 1147.6 mV | 1159.3 and 1151.7 mV |
 
-| corner | code | tank differential peak | core current | clocks |
-|---|---|---|---|---|
-| tt | 10 | 1150.4 mV | 1.528 mA | 10 |
-| slow | 14 | 1051.0 mV | 1.623 mA | 10 |
-| fast | 10 | 1202.1 mV | 1.558 mA | 10 |
+At tt and slow the threshold bench's trip lies inside the loop's bracket, and at fast it lies 0.4
+to 1.0% above its upper end, so the two agree within 3% at every corner.
 
 The paragraph below and the sections that follow it hold figures of the CI run on commit 9f4aaff,
 before the loop, unless they name another run.
@@ -102,12 +104,24 @@ low is raised when code 31 stays below the target, and en falling during a calib
 previous code and raises error. cal is high while amp_trim works and closes the mirror gate filter's
 bypass, so a code step settles in a few ns. A load copies code_in into the code.
 
+The peak detector reads the differential amplitude. Each of its two followers takes its gate from
+one tank node and its source from the other through equal 1 x 1 um MIMs, so its Vgs carries the
+difference of the two and the tank's common mode cancels, and the two half-wave peaks are averaged
+into vdet. The whole reference current passes a high-po resistor between the iref pin and the tail's
+diode, and that drop (50 uA times R, with no mirror in it) sets the threshold between the replica
+and the rectifier. The detector has no enable and stays biased while en is low, so it is settled
+long before the first strobe.
+
 The calibration bench runs the whole macro on transistors with rtl/amp_trim.sv compiled by iverilog
-and run in Icarus through d_cosim, from enable, with start raised with en. Its rows (amplitude within
-15% of the target, done with low and error low, at most 12 clocks) hold at every corner in the CI run
-on commit fcd0361. The threshold bench drives the detector and comparator alone with a ramped sine
-through the tank's impedance. Its trip lies within 3.3% of the target at the three corners, but 2
-of 20 mismatch samples at tt miss 10%, so that row is pending (design notes, Amplitude trim).
+and run in Icarus through d_cosim, from enable, with start raised with en. It prints the code, the
+tank amplitude over the 5 ns before each strobe and det_out as the logic samples it, the trip that
+the loop saw (loop_below_mv and loop_above_mv), and the change of vthr from the first strobe to the
+end. Its rows hold the amplitude within 5% of the target, done with low and error low, at most 12
+clocks, and vthr within 1 mV. The threshold bench drives the detector and comparator alone, through
+the tank's impedance, with a sine and with the tank's own shape at the corner (its unequal
+excursions and harmonics, from whole-macro runs), stepping the amplitude once a clock. make
+calmismatch runs the calibration bench at tt under 10 mismatch samples of the whole macro, outside
+CI, and the design notes keep its results.
 
 Every row is signed off at the reset code 20. The rows have not yet been run at the codes that the
 loop lands on, and the inductor's Q spread has not been run through the loop. Both are the next
@@ -186,16 +200,21 @@ extraction and holds the main swing with that cell extracted and the other block
 | en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs |
 | band3 to band0 | input | 1.8 V CMOS | band code, 0 is the highest band |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
-| iref | input | 50 uA into the macro | reference current |
+| iref | input | 50 uA into the macro | reference current, the pin sits at about 1.0 to 1.2 V |
 | out_p, out_n | output | | buffered tank signal for the divider |
 | atrim4 to atrim0 | input | 1.8 V CMOS | tail code from amp_trim, 22 plus the code in mirror fingers of 50 uA, 20 after reset |
 | cal | input | 1.8 V CMOS | high while amp_trim changes the code, closes the mirror gate filter's bypass |
 | det_clk | input | 1.8 V CMOS | comparator strobe from amp_trim |
 | det_out | output | 1.8 V CMOS | high while the tank amplitude is below the target, valid one clock after det_clk rises |
 
-With en low the macro draws 76.7 uA at tt, the reference's 50 uA included (main, idd_disabled_ua,
-same run). The varactor ladder, its followers and filters, the pfet bias and voff stay on, so that
-the macro starts at its operating levels.
+The varactor ladder, its followers and filters, the pfet bias, voff and the amplitude detector
+stay on with en low, so that the macro starts at its operating levels. The detector's share is
+14.2 uA at tt (operating point of the whole macro with en low, 147.5 uA against 133.4 uA with the
+first detector, in one deck). The main bench reads 131.8, 86.3 and 97.2 uA with en low at tt, slow
+and fast in the CI run on commit 48d5288 (idd_disabled_ua, the reference's 50 uA included), against
+76.7 uA at tt on commit 9f4aaff. That rise is larger than the detector's share, and its cause has
+not been found yet: the operating point of the same deck at tt gives 147.5 uA, so the en-low
+state that the transient starts from is not yet understood.
 
 ## Enable and settling
 
@@ -246,6 +265,7 @@ make            # typical main bench: frequency, swing and supply current
 make layout     # draws gm_cell, varactor and bank into build/layout
 make test       # what CI runs: the unit tests, the layouts, then signoff run on every configuration
 make -j4 crossings   # the crossings of the specification's ranges, outside CI
+make calmismatch     # the calibration bench at tt under 10 mismatch samples, outside CI
 make figures RUN="..."   # the datasheet's plots from build/signoff/sultank, outside CI
 ```
 
@@ -266,32 +286,43 @@ pending list in `signoff/pending`, which CI prints.
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings that make crossings runs |
+| calmismatch/ | the configuration that make calmismatch runs |
 | doc/ | datasheet, design review and design notes, and in doc/figures the datasheet's plots with the scripts that made them |
 
 ## Bench times
 
-CPU time of one run of each bench at tt on the extracted cells, measured with
-`signoff sim signoff/sultank.toml BENCH --corner tt --samples 0 -j 1` on this tree on 22 December
-2026 (Magic's extraction of the three cells included). startup makes two runs, at -40 and 85 C, for
-each corner.
+A full CI must stay within 10,000 s of CPU, about 85 minutes on a machine with two cores, and
+.ci/run prints its wall and CPU time. The table gives the CPU time of one run at tt before and after
+the benches were shortened, each pair measured with `signoff sim signoff/sultank.toml BENCH --corner
+tt --samples 0 -j 1` on 22 December 2026 on a machine busy with other runs, so both read high.
 
-| bench | runs in a full sign-off of sultank.toml | CPU time of one tt corner |
-|---|---|---|
-| main | 3, and 1 more for a planted fault | 133 s |
-| op | 3 | 9 s |
-| startup | 6 | 584 s for both temperatures |
-| tuning | 3 | 342 s |
-| pushing | 3 | 125 s |
-| settle | 3 | 492 s |
-| bands | 20 mismatch samples at tt | 38 s a sample |
-| model | 3, and 3 more for a planted fault | 330 s |
-| calibration | 3 | 977 s for an 800 ns run (now 740 ns), on a machine busy with other runs |
-| threshold | 3, and 20 mismatch samples at tt | about 170 s, on a busy machine |
-| logic, reset | 1 each, and 1 more logic run for a planted fault | a few seconds |
+| bench | runs in a full CI | CPU before | CPU after | what changed |
+|---|---|---|---|---|
+| main | 3, 1 for a planted fault, 9 in the cell configurations | 530 s | 226 s | 10 ps step limit |
+| op | 3 | 111 s | 59 s | 10 mV sweep steps |
+| startup | 6 | 2223 s for both temperatures | 844 s | 10 ps step, tank noise resampled every 50 ps |
+| settle | 3 | about 1960 s | 1203 s | 10 ps step limit |
+| tuning | 3 | 1643 s | 769 s | 30 ns transients, window 20 to 30 ns |
+| pushing | 3 | 333 s | 290 s | 30 ns transients, window 20 to 30 ns |
+| bands | 3, and 20 mismatch samples at tt | 177 s | not measured | its check transient is 30 ns |
+| model | 3, and 3 for a planted fault | 1183 s | unchanged | |
+| calibration | 3 | 1762 s | 1149 s | 8 ps step limit with KLU |
+| threshold | 3, and 20 mismatch samples at tt | about 290 s | 33 s | stepped amplitude in a coarse and a fine pass, 20 ps step limit |
+| logic, reset | 1 each, and 1 more logic run for a planted fault | a few seconds | a few seconds | |
 
-The model bench's time was measured on commit 85c1675, which differs from 9f4aaff only in the
-wording of its output, and the others on the tree of the previous CI run (main has since gained
-three saved device currents). In the CI run on commit 9f4aaff the spec check of sultank.toml took
-1123 s of wall time on eight cores and its planted faults 374 s, about 132 minutes of CPU together
-by the table, and the whole CI run 1696 s. On a machine with two cores the same run should take
-roughly 75 minutes, by the CPU total with the three drawn cells' configurations; that was not run.
+Each shortened bench was run against its old setting, and its figures moved by less than a tenth
+of their margins to their limits:
+
+- main (tt and slow): the swing by 0.4 mV, the supply current by 14 uA and the bank figures by 4 mV
+  at most. Its frequency moved by 3.5 MHz, and no row is a frequency there.
+- op (tt): the headroom by 0.02 mV.
+- startup (tt at -40 and 85 C): t90 by 0.06 ns and hold by 0.1%.
+- settle (tt and slow): the error by 0.08 MHz, because the 3 to 4.5 MHz that a 10 ps step takes from
+  every frequency is nearly the same in the enable run and the settled run of a band.
+- tuning (tt and slow): the trim error by 0.08 MHz and KVCO by 0.8 MHz/V at most, with the same
+  band picked. pushing moved by 0.16 MHz/V at slow.
+- calibration (every corner, first detector): the same codes and the amplitude within 1.1 mV.
+- threshold (tt): the trips within 0.4% of a 5 ps run.
+
+The threshold and calibration comparisons are in the design notes. op and startup were
+not compared at slow or fast.

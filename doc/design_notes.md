@@ -210,7 +210,9 @@ The figures in this section are on the extracted cells. The one-off runs named b
   by 0.032%, so the model uses that form, fitted at bands 0 and 15.
 - **Short transients.** The same transients read within 0.1 MHz in a 15 to 25 ns window and in a 30
   to 45 ns window, because each starts from its operating point with the biases settled. The model
-  runs 25 ns transients.
+  runs 25 ns transients. The tester readings, tuning and pushing now run 30 ns with a 20 to 30 ns
+  window, to save CPU. Against 30 to 45 ns this moved KVCO at slow by 0.8 MHz/V at most, where a 15
+  to 25 ns window moved it by 1.6 MHz/V (tuning at tt and slow, signoff sim).
 - **Coverage missed at the slow corner.** With k fitted at the corner's own temperature and used
   unchanged over -40 to 85 C, the model bench printed a coverage margin of -6.1 MHz at the slow
   corner (ss, -40 C), at 85 C at the top of band 0. The model bench run at ss, 1.62 V and 85 C with
@@ -386,3 +388,23 @@ same and the amplitude lies within 1.1 mV of the 5 ps run at every corner (1150.
 mV at tt, slow and fast with the first detector) for 0.62 of the CPU. At 12 ps the amplitude read 5
 to 6 mV low at every corner, and at 10 ps ngspice stopped with a timestep too small at the start of a
 clock edge, with either solver. The bench runs at 8 ps with KLU.
+
+## Loop against the threshold bench
+
+In the CI run on commit 48d5288 the loop landed on codes 8, 15 and 8 at tt, slow and fast, at 0.33,
+2.92 and 4.51% from the target. The strobes put the loop's trip between 1078.4 and 1102.1 mV at tt,
+1049.7 and 1068.9 mV at slow, and 1121.1 and 1147.6 mV at fast. The threshold bench tripped at
+1097.8 and 1095.4 mV (sine and shape) at tt and 1053.9 and 1053.7 mV at slow, inside those brackets,
+and at 1159.3 and 1151.7 mV at fast, 1.0 and 0.4% above the bracket. The two agree within 3% at
+every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of the run.
+
+- **Landing at fast.** 4.51% from the target leaves 0.5% of margin at fast. The threshold itself sits
+  5.4% above the target there (sine), and one code step is about 2% of the target, so the landing
+  adds up to one step above the trip. Re-centring the threshold over the corners is the next attempt
+  if a calibrated-code run needs the margin.
+- **Current with en low not understood.** The main bench's disabled current rose from 76.7 uA at tt
+  (CI run on commit 9f4aaff) to 131.8 uA (commit 48d5288), with 86.3 and 97.2 uA at slow and fast.
+  The detector accounts for 14.2 uA of it (operating point with en low, 147.5 against 133.4 uA with
+  the first detector in one deck). The operating point of that deck and the main bench's first 2 ns
+  disagree for both detectors, so the en-low state that the transient starts from is not unique. The
+  cause has not been found, and the en-low current is not yet a datasheet figure to rely on.
