@@ -408,3 +408,32 @@ every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of 
   the first detector in one deck). The operating point of that deck and the main bench's first 2 ns
   disagree for both detectors, so the en-low state that the transient starts from is not unique. The
   cause has not been found, and the en-low current is not yet a datasheet figure to rely on.
+
+## Calibration under mismatch
+
+make calmismatch ran the calibration bench at tt under 10 mismatch samples of the whole macro on
+commit 48d5288 (its tree before the as_printed line, which changes no figure). Every run ended with
+done high and low and error low after 10 clocks, and vthr moved by 0.01 mV at most.
+
+| run | code | tank differential peak | from 1.1 V | loop's trip between |
+|---|---|---|---|---|
+| nominal | 8 | 1103.7 mV | 0.33% | 1078.4 and 1102.1 mV |
+| sample 1 | 10 | 1156.4 mV | 5.13% | 1136.2 and 1155.2 mV |
+| sample 2 | 9 | 1134.9 mV | 3.17% | 1111.7 and 1134.3 mV |
+| sample 3 | 9 | 1122.3 mV | 2.02% | 1097.6 and 1122.9 mV |
+| sample 4 | 7 | 1115.0 mV | 1.37% | 1087.9 and 1114.4 mV |
+| sample 5 | 11 | 1151.6 mV | 4.69% | 1127.8 and 1150.7 mV |
+| sample 6 | 6 | 1097.6 mV | 0.22% | 1069.5 and 1097.0 mV |
+| sample 7 | 10 | 1125.9 mV | 2.35% | 1102.0 and 1124.1 mV |
+| sample 8 | 7 | 1090.0 mV | 0.91% | 1063.4 and 1090.3 mV |
+| sample 9 | 9 | 1126.6 mV | 2.41% | 1102.9 and 1125.9 mV |
+| sample 10 | 10 | 1123.5 mV | 2.14% | 1099.5 and 1122.1 mV |
+
+- **Sample 1 misses 5%.** It lands 5.13% above the target. The threshold's own spread is 2.9% one
+  sigma (threshold bench, 20 samples), and the loop adds up to one code step (about 2%) above the
+  trip, so a part whose threshold sits high lands past 5%. The configuration's rows on the samples
+  report it as a miss, and make calmismatch exits non-zero. The miss stays listed in signoff/pending
+  as a first attempt.
+- The same make run reported the vthr rows as not measured, because every sample printed 0.01 mV
+  and signoff took that for a figure in the wrong unit. The calibration bench now declares
+  vthr_drift_mv as printed.
