@@ -33,12 +33,13 @@ without the loop, and every row below is signed off at that code.
 
 Figures from a CI run of 22 December 2026 on commit 48d5288 (.ci/run in a fresh clone on eight
 cores, with an empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only
-the rows of signoff/pending open, and on the three drawn cells' configurations. In sultank.toml the
-gm cell, the varactor and the bank are their extracted netlists (capacitance only), the tail,
-buffer, peak detector and comparator are schematic with estimated wire loads, and the tank bus is an
-estimate. signoff's own table prints such mixed runs as "on the schematic". The model rows come
-from the model bench, built from the same netlists, and the phase noise is a model estimate. Every
-row is at the reset code 20, except the calibration rows, which end at the code that the loop picks.
+the rows of signoff/pending open, and on the three drawn cells' configurations, which each end
+SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their extracted netlists
+(capacitance only), the tail, buffer, peak detector and comparator are schematic with estimated wire
+loads, and the tank bus is an estimate. signoff's own table prints such mixed runs as "on the
+schematic". The model rows come from the model bench, built from the same netlists, and the phase
+noise is a model estimate. Every row is at the reset code 20, except the calibration rows, which end
+at the code that the loop picks.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
