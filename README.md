@@ -293,7 +293,9 @@ pending list in `signoff/pending`, which CI prints.
 ## Bench times
 
 A full CI must stay within 10,000 s of CPU, about 85 minutes on a machine with two cores, and
-.ci/run prints its wall and CPU time. The table gives the CPU time of one run at tt before and after
+.ci/run prints its wall and CPU time. The CI run on commit 48d5288 printed 4788 s of wall time and 25,799 s
+of CPU, with make calmismatch running on three cores beside it, so the budget is not yet shown to
+hold and stays open. The table gives the CPU time of one run at tt before and after
 the benches were shortened, each pair measured with `signoff sim signoff/sultank.toml BENCH --corner
 tt --samples 0 -j 1` on 22 December 2026 on a machine busy with other runs, so both read high.
 
