@@ -7,10 +7,6 @@ sys.path.insert(0, str(ROOT))
 
 from sultank import bands, macro  # noqa: E402
 
-# Large-signal check point, where the tester also reads
-CHECK_CODE = 8
-CHECK_VTUNE = 0.9
-
 
 def control(supply):
     lines = []
@@ -18,8 +14,6 @@ def control(supply):
         lines.append(macro.alter_band(code, supply))
         for vtune in (bands.VTUNE_LOW, bands.VTUNE_HIGH):
             lines += bands.probe_lines(code, vtune)
-    lines.append(macro.alter_band(CHECK_CODE, supply))
-    lines += bands.probe_lines(CHECK_CODE, CHECK_VTUNE)
     return "\n".join(lines)
 
 
@@ -44,17 +38,6 @@ def main():
         print(f"band{code}_top_ghz = {top[code] / 1e9:.4f}")
         print(f"band{code}_bottom_ghz = {bottom[code] / 1e9:.4f}")
     print(f"overlap_pct = {bands.overlap_pct(top, bottom):.2f}")
-
-    # LARGE-SIGNAL SCALE
-    # One transient at the tester's point scales the small-signal frequencies for the coverage estimate
-    if (CHECK_CODE, CHECK_VTUNE) not in frequency:
-        raise RuntimeError(f"the bands run printed no point at band {CHECK_CODE} and {CHECK_VTUNE} V")
-    (large,) = macro.frequencies(workdir, "check", f"band {CHECK_CODE} transient", CHECK_CODE,
-                                 [CHECK_VTUNE], supply, None, "kick", macro.RUN_NS, macro.WINDOW)
-    scale = large / frequency[CHECK_CODE, CHECK_VTUNE]
-    print(f"large_signal_scale = {scale:.5f}")
-    margin = bands.coverage_margin_hz([scale * value for value in top], [scale * value for value in bottom])
-    print(f"coverage_estimate_mhz = {margin / 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -59,9 +59,11 @@ save @m.xdut.xtail.xmirror.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xtail.xseg0.
 * bank nets, for the largest voltage across a bank device
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.voff) v(vdd) v(band0) v(band1) v(band2) v(band3)
 save v(xdut.xbank.a0_1) v(xdut.xbank.a1_1) v(xdut.xbank.a1_2) v(xdut.xbank.a2_1) v(xdut.xbank.a2_2) v(xdut.xbank.a2_3) v(xdut.xbank.a2_4) v(xdut.xbank.a3_1) v(xdut.xbank.a3_2) v(xdut.xbank.a3_3) v(xdut.xbank.a3_4) v(xdut.xbank.a3_5) v(xdut.xbank.a3_6) v(xdut.xbank.a3_7) v(xdut.xbank.a3_8) v(xdut.xbank.b0_1) v(xdut.xbank.b1_1) v(xdut.xbank.b1_2) v(xdut.xbank.b2_1) v(xdut.xbank.b2_2) v(xdut.xbank.b2_3) v(xdut.xbank.b2_4) v(xdut.xbank.b3_1) v(xdut.xbank.b3_2) v(xdut.xbank.b3_3) v(xdut.xbank.b3_4) v(xdut.xbank.b3_5) v(xdut.xbank.b3_6) v(xdut.xbank.b3_7) v(xdut.xbank.b3_8) v(xdut.xbank.band0_b) v(xdut.xbank.band1_b) v(xdut.xbank.band2_b) v(xdut.xbank.band3_b) v(xdut.xbank.bias0) v(xdut.xbank.bias1) v(xdut.xbank.bias2) v(xdut.xbank.bias3) v(xdut.xbank.on0) v(xdut.xbank.on1) v(xdut.xbank.on2) v(xdut.xbank.on3) v(xdut.bank_en) v(xdut.xbank.nand0) v(xdut.xbank.nand1) v(xdut.xbank.nand2) v(xdut.xbank.nand3)
-* No row here is a frequency, so a 10 ps step is enough. Against 5 ps it moved the swing by 0.4 mV,
-* the supply current by 14 uA and the bank figures by 4 mV at most, at tt and slow.
-tran 10p 200n 0 10p
+* No row here is a frequency, so a 20 ps step is enough. Against 10 ps it moved the swing by 0.8 mV,
+* the supply current by 14 uA, the bank margin by 0.8 mV and the switch node by 13 mV at most, at
+* every corner.
+option klu
+tran 20p 200n 0 20p
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsup)

@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT))
 from sultank import bands, macro, measure, model  # noqa: E402
 
 # Each transient starts from its operating point. At tt a 15 to 25 ns window read within 0.1 MHz of a
-# 30 to 45 ns one.
-RUN_NS = 25
-WINDOW = (15e-9, 25e-9)
+# 30 to 45 ns one, and 12 to 20 ns left the coverage margin unchanged at every corner.
+RUN_NS = 20
+WINDOW = (12e-9, 20e-9)
 
 # BIAS NODES FOR THE FM TERM
 # name, node a DC current is injected into, its step, and the voltage sensed

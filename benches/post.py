@@ -15,6 +15,7 @@ BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
 DISABLED = (0.2e-9, 1.8e-9)
 SWITCH_NODE = re.compile(r"[ab]\d+_\d+")
 FINAL = (220e-9, 250e-9)
+MAIN_STEP_S = 20e-12  # the main deck's step limit, for its frequency
 HOLD_AFTER_S = 150e-9
 OSCILLATING = (170e-9, 200e-9)
 
@@ -35,6 +36,7 @@ def main_bench():
         print(f"no oscillation at the divider input: {error}")
         swing = measure.half_range(time, differential, *window)
     else:
+        frequency = measure.trapezoidal_frequency(frequency, MAIN_STEP_S)
         print(f"f_ghz = {frequency / 1e9:.4f}")
         swing = measure.peak_amplitude(time, differential, *window)
     print(f"swing_mv = {swing * 1e3:.1f}")

@@ -28,6 +28,7 @@ def main():
         (found,) = macro.frequencies(
             workdir, f"supply_{name}", f"band {result.code} at {supply:g} V", result.code,
             [macro.TESTER_VTUNE], supply, None, "kick", macro.RUN_NS, macro.WINDOW,
+            step_ps=macro.COARSE_STEP_PS,
         )
         return found
 

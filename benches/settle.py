@@ -11,9 +11,8 @@ BANDS = (0, 8)
 VTUNE = 0.9
 STOP_NS = 205
 AFTER_ENABLE = (170e-9, 200e-9)
-# A 10 ps step lowers every frequency by 3 to 4.5 MHz against 5 ps, nearly the same in both runs of a
-# band, so the error between them moved by under 0.1 MHz at tt and slow
-STEP_PS = 10
+# Both runs of a band take the same step, and each frequency is corrected for it (macro.STEP_PS)
+STEP_PS = macro.COARSE_STEP_PS
 # Time of the start in each run: the enable edge, or the operating point at zero
 STARTS = {"enable": macro.ENABLE_S, "settled": 0.0}
 

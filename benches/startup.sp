@@ -69,8 +69,10 @@ echo "tank noise density $&density A/rtHz, injected rms $&rms A"
 alterparam noise_rms = $&rms
 reset
 save v(div_p) v(div_n)
-* t90 and hold read only the envelope, which a 10 ps step keeps within 0.1 ns and 0.1% of a 5 ps one
-tran 10p 250n 0 10p
+* t90 and hold read only the envelope, a ratio of amplitudes that a longer step lowers alike
+* KLU takes the transient only, because ngspice runs no .noise under it
+option klu
+tran 20p 250n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(div_p) v(div_n)

@@ -28,7 +28,7 @@ def main():
     swept = macro.side_by_side([
         lambda index=index, group=group: macro.frequencies(
             workdir, f"corner_{index}", f"band {result.code} at the corner", result.code, group,
-            corner_vdd, None, "kick", macro.RUN_NS, macro.WINDOW,
+            corner_vdd, None, "kick", macro.RUN_NS, macro.WINDOW, step_ps=macro.COARSE_STEP_PS,
         )
         for index, group in enumerate(groups)
     ])

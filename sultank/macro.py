@@ -11,7 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ENABLE_S = 2.05e-9  # middle of the enable edge
-STEP_PS = 5  # transient step limit
+# Transient step limit. Each frequency is taken back through the trapezoidal rule's phase error
+# (measure.trapezoidal_frequency): one band-6 transient at tt read 2445.17, 2445.17, 2445.21 and
+# 2445.54 MHz so corrected at 2.5, 5, 10 and 20 ps, where the raw figures fell from 2444.87 to 2426.57.
+STEP_PS = 10
+# Figures that are differences of two runs at the same step (tuning gain, pushing, settling) or are
+# held to tens of MHz (the trimmed part) take 20 ps: corrected, a band-0 point at 0.3 V read 0.9 MHz
+# above a 2.5 ps run (0.15 MHz at 10 ps), and a band-6 point 0.4 MHz.
+COARSE_STEP_PS = 20
 
 # Independent simulations of one bench run side by side, each on its own thread of ngspice. A shared
 # machine can lower the count with SULTANK_SIDE_BY_SIDE, which leaves every figure the same.
@@ -165,6 +172,7 @@ def oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_n
     vectors = " ".join(f"v({node})" for node in nodes)
     control = "\n".join([
         f"save {vectors}",
+        "option klu",
         f"foreach point {' '.join(f'{vtune:.2f}' for vtune in vtunes)}",
         "  alter vtn dc = $point",
         f"  tran {step}p {stop_ns}n 0 {step}p",
@@ -172,13 +180,15 @@ def oscillations(workdir, name, title, code, vtunes, supply, temp, start, stop_n
         "end",
     ])
     run(workdir, name, deck(title, code, vtunes[0], supply, temp, start, control, extra))
-    return [_oscillation(Path(workdir) / f"{name}_{vtune:.2f}", window, tank, averages) for vtune in vtunes]
+    return [_oscillation(Path(workdir) / f"{name}_{vtune:.2f}", window, tank, averages, step * 1e-12)
+            for vtune in vtunes]
 
 
-def _oscillation(path, window, tank, averages):
+def _oscillation(path, window, tank, averages, step_s):
     data = measure.read_wrdata(path)
     time = data["time"]
-    point = {"frequency": measure.frequency_hz(time, data["v(div_p)"] - data["v(div_n)"], *window)}
+    measured = measure.frequency_hz(time, data["v(div_p)"] - data["v(div_n)"], *window)
+    point = {"frequency": measure.trapezoidal_frequency(measured, step_s)}
     if tank:
         point["amplitude"] = measure.peak_amplitude(time, data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"], *window)
     point["average"] = {node: measure.average(time, data[f"v({node})"], *window) for node in averages}

@@ -102,6 +102,19 @@ def frequency_hz(t, v, t_start, t_stop):
     return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
 
 
+def trapezoidal_frequency(measured_hz, step_s):
+    """Frequency of an oscillation that a trapezoidal-rule run at a fixed step shows as measured_hz.
+
+    The trapezoidal rule carries a resonance at w through one step h as a rotation of
+    2 atan(w h / 2) in place of w h, so the run oscillates at w' = (2 / h) atan(w h / 2), low by
+    about (w h)^2 / 12. Inverted: w = (2 / h) tan(w' h / 2). It holds where every step of the
+    window is the step limit h, as in a run with no breakpoint there.
+    """
+    if step_s <= 0 or not 0 < measured_hz * step_s < 0.5:
+        raise ValueError(f"a step of {step_s:g} s cannot carry {measured_hz:g} Hz")
+    return math.tan(math.pi * measured_hz * step_s) / (math.pi * step_s)
+
+
 def envelope(t, v, t_start, t_stop):
     """Centre time and half peak-to-peak of every whole cycle in the window."""
     _, centres, amplitudes = _cycles(t, v, t_start, t_stop)

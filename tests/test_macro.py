@@ -90,9 +90,9 @@ def test_step_limit_reaches_the_transient(monkeypatch, tmp_path):
         raise Stop
 
     monkeypatch.setattr(macro, "run", capture)
-    for step in (None, 10):
+    for step in (None, 20):
         with pytest.raises(Stop):
             macro.frequencies(tmp_path, "point", "step test", 8, [0.9], 1.8, None, "kick", 25, (15e-9, 25e-9),
                               step_ps=step)
     assert f"tran {macro.STEP_PS}p 25n 0 {macro.STEP_PS}p" in decks[0]
-    assert "tran 10p 25n 0 10p" in decks[1]
+    assert "tran 20p 25n 0 20p" in decks[1]

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from sultank.measure import (
-    average, envelope, frequency_hz, half_range, hold_pct, peak_amplitude, read_wrdata, t90, tuning_gain,
+    average, envelope, frequency_hz, half_range, hold_pct, peak_amplitude, read_wrdata, t90,
+    trapezoidal_frequency, tuning_gain,
     worst,
 )
 
@@ -284,3 +285,31 @@ def test_half_range_of_a_sine_is_its_peak():
 def test_half_range_needs_samples():
     with pytest.raises(ValueError):
         half_range(np.array([0.0, 1e-9]), np.array([0.0, 0.1]), 2e-9, 3e-9)
+
+
+def trapezoidal_resonator(frequency_hz, step_s, steps):
+    """x'' = -w^2 x integrated by the trapezoidal rule at a fixed step, as a transient simulator does."""
+    w = 2 * math.pi * frequency_hz
+    a = np.array([[0.0, 1.0], [-w * w, 0.0]])
+    identity = np.eye(2)
+    advance = np.linalg.solve(identity - a * step_s / 2, identity + a * step_s / 2)
+    state = np.array([0.0, w])
+    values = [state[0]]
+    for _ in range(steps):
+        state = advance @ state
+        values.append(state[0])
+    return np.arange(steps + 1) * step_s, np.array(values)
+
+
+@pytest.mark.parametrize("step_ps", [5, 10, 20])
+def test_trapezoidal_frequency_undoes_the_rule_s_phase_error(step_ps):
+    step = step_ps * 1e-12
+    t, v = trapezoidal_resonator(FREQ_HZ, step, int(30e-9 / step))
+    measured = frequency_hz(t, v, 5e-9, 30e-9)
+    assert measured < FREQ_HZ * (1 - (2 * math.pi * FREQ_HZ * step) ** 2 / 12 * 0.9)
+    assert trapezoidal_frequency(measured, step) == pytest.approx(FREQ_HZ, rel=2e-5)
+
+
+def test_trapezoidal_frequency_refuses_a_step_too_long():
+    with pytest.raises(ValueError, match="cannot carry"):
+        trapezoidal_frequency(2.44e9, 250e-12)

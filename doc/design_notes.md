@@ -210,9 +210,10 @@ The figures in this section are on the extracted cells. The one-off runs named b
   by 0.032%, so the model uses that form, fitted at bands 0 and 15.
 - **Short transients.** The same transients read within 0.1 MHz in a 15 to 25 ns window and in a 30
   to 45 ns window, because each starts from its operating point with the biases settled. The model
-  runs 25 ns transients. The tester readings, tuning and pushing now run 30 ns with a 20 to 30 ns
-  window, to save CPU. Against 30 to 45 ns this moved KVCO at slow by 0.8 MHz/V at most, where a 15
-  to 25 ns window moved it by 1.6 MHz/V (tuning at tt and slow, signoff sim).
+  first ran 25 ns transients, and now runs 20 ns ones (Transient step and solver). The tester
+  readings, tuning and pushing run 30 ns with a 20 to 30 ns window, to save CPU. Against 30 to 45
+  ns this moved KVCO at slow by 0.8 MHz/V at most, where a 15 to 25 ns window moved it by 1.6 MHz/V
+  (tuning at tt and slow, signoff sim).
 - **Coverage missed at the slow corner.** With k fitted at the corner's own temperature and used
   unchanged over -40 to 85 C, the model bench printed a coverage margin of -6.1 MHz at the slow
   corner (ss, -40 C), at 85 C at the top of band 0. The model bench run at ss, 1.62 V and 85 C with
@@ -387,7 +388,58 @@ KLU, a 5 ps limit gave the same code and amplitude for 8% less. At 8 ps with KLU
 same and the amplitude lies within 1.1 mV of the 5 ps run at every corner (1150.5, 1050.6 and 1201.0
 mV at tt, slow and fast with the first detector) for 0.62 of the CPU. At 12 ps the amplitude read 5
 to 6 mV low at every corner, and at 10 ps ngspice stopped with a timestep too small at the start of a
-clock edge, with either solver. The bench runs at 8 ps with KLU.
+clock edge, with either solver. The bench runs at 8 ps with KLU. Later, with the detector of the
+next section, a 16 ps limit ran and kept the codes (8, 15 and 8) but read the amplitude 6.8, 5.6 and
+9.0 mV low at tt, slow and fast, so the bench stays at 8 ps.
+
+## Transient step and solver
+
+The CI run on commit 48d5288 printed 25,799 s of CPU, and one run of each bench at tt on a quiet
+machine (signoff sim, three benches at once) added up to about 5600 s a corner. Every
+transient of the whole macro spends most of its time loading the 440 or so transistors (three
+quarters of it in a band-6 run with ngspice's rusage), so the cost follows the number of time
+points, and each bench runs at its step limit throughout.
+
+- **The trapezoidal rule's phase error.** ngspice's trapezoidal rule carries a resonance at w through
+  one step h as a rotation of 2 atan(w h / 2), so a run oscillates low by about (w h)^2 / 12. One
+  band-6 transient at tt and 0.9 V read 2444.87, 2443.97, 2440.42 and 2426.57 MHz at 2.5, 5, 10 and
+  20 ps, and 2445.17, 2445.17, 2445.21 and 2445.54 MHz taken back through that expression. At the
+  top of band 0 (0.3 V) the corrected figures were 2647.50, 2647.65 and 2648.38 MHz at 2.5, 10 and
+  20 ps. Every frequency of the macro's transients is now corrected (measure.trapezoidal_frequency),
+  so the 5 ps runs of before read 1.2 MHz low. The model and bands runs take 10 ps. Tuning, pushing
+  and settling, whose figures are differences of two runs at one step or a trim held to 25 MHz, take
+  20 ps, as do main and startup, which read amplitudes only.
+- **KLU.** The same band-6 run took 51 s with KLU against 66 s with Sparse. ngspice runs no .noise
+  under KLU, and the op bench's DC sweeps took 32 s with it against 14 s without, so KLU is set in
+  the transients only (option klu before tran).
+- **Model windows.** The model's transients run 20 ns with a 12 to 20 ns window. Against 25 ns and 15
+  to 25 ns, coverage stayed at 125.1, 9.3 and 8.7 MHz at tt, slow and fast, agreement moved by 0.003
+  points and the overlap over temperature by 0.23 points at most.
+- **Bands.** The bands bench no longer runs a transient. Its large-signal coverage estimate fed no
+  row, and the model bench holds coverage over temperature.
+- **Startup.** Resampling the tank noise every 100 ps in place of 50 ps took 20,005 time points
+  against 12,522, so it stays at 50 ps.
+
+The runs behind these figures are signoff sim at tt, slow and fast on the tree that was committed
+with this note, against the CI run on commit 48d5288:
+
+| row | 48d5288 | now | change |
+|---|---|---|---|
+| coverage | 123.4, 7.9, 9.8 MHz | 125.1, 9.3, 8.7 MHz | corrected frequencies |
+| model_agreement | 0.044, 0.057, 0.02% | 0.044, 0.058, 0.02% | |
+| phase_noise | -116.9, -118.9, -116.4 dBc/Hz | -117.0, -118.7, -116.4 dBc/Hz | |
+| kvco_min | 30.21, 34.25, 24.62 MHz/V | 29.82, 35.04, 24.78 MHz/V | |
+| kvco_max | 43.29, 57.71, 34.29 MHz/V | 43.3, 58.53, 34.62 MHz/V | |
+| trim | 3.97, 1.08, 5.65 MHz | 5.55, 2.32, 7.1 MHz | corrected frequencies |
+| settle | 0.296, 0.117, 0.548 MHz | 0.252, 0.113, 0.517 MHz | |
+| startup, worst | 58.52 ns | 57.75 ns | |
+| startup_hold, least | 99.8% | 99.3% | |
+| main swing | 1332.8, 1248.1, 1347.6 mV | 1332.5, 1247.3, 1348.3 mV | |
+| bank_stress | 30.6, 15.9, 28.0 mV | 30.9, 16.4, 28 mV | |
+
+Coverage and trim moved by more than a tenth of their margins, because the transistor frequencies
+are now taken back through the step's phase error, and the 5 ps runs read low by 1.2 MHz. The
+pushing stretch row read 46.14 MHz/V at slow against 44.51.
 
 ## Loop against the threshold bench
 
