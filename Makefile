@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = signoff/sultank.toml signoff/gm_cell.toml signoff/varactor.toml signoff/bank.toml
 CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot slow_hot fast_cold
 
-.PHONY: all main test unit layout figures signoff crossings calmismatch clean FORCE
+.PHONY: all main test unit layout figures signoff crossings calmismatch qspread trimmed clean FORCE
 
 all: main
 
@@ -27,9 +27,13 @@ layout:
 figures:
 	$(PYTHON) doc/figures/plots.py --root build/signoff/sultank --layout build/layout --run "$(RUN)"
 
-# Every configuration runs even when an earlier one fails
+# Every configuration runs at once, and each prints its report when it ends. One that fails does not
+# stop the others, and make then fails.
 signoff: layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: FORCE
+	$(SIGNOFF) run signoff/$*.toml
 
 # Crossings of the specification's ranges, outside CI, one run a corner (make -j4 crossings runs four
 # at once); the results go into doc/design_notes.md
@@ -41,25 +45,58 @@ build/crossings/%.txt: FORCE
 	$(SIGNOFF) sim crossings/sultank_crossings.toml main op settle bands --corner $* --samples 0 -j 2 \
 	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
-# Calibration at tt under 10 mismatch samples of the whole macro, outside CI, three runs at a time.
-# Every run, the nominal one included, gets a line in build/calmismatch/samples.txt, and a run that
-# printed no figure shows "none" there.
-CALIBRATION_FIGURES = code amplitude_mv amplitude_error_pct status_faults loop_below_mv loop_above_mv vthr_first_mv vthr_drift_mv
+# One line of figures for every calibration run under $(1)/runs, in $(1)/samples.txt, where a run
+# that printed no figure shows "none"
+CALIBRATION_FIGURES = code amplitude_mv amplitude_error_pct status_faults loop_below_mv loop_above_mv vthr_first_mv vthr_drift_mv core_ma
 
+define calibration_lines
+for run in $$(ls $(1)/runs/spec/calibration | sort -V); do \
+  awk -v run=$$run -v wanted="$(CALIBRATION_FIGURES)" \
+    'BEGIN { count = split(wanted, names); line = run } \
+     $$2 == "=" { value[$$1] = $$3 } \
+     END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
+    $(1)/runs/spec/calibration/$$run/command.log; \
+done | tee $(1)/samples.txt
+endef
+
+# Calibration at tt under 10 mismatch samples of the whole macro, outside CI, three runs at a time,
+# the nominal run included
 calmismatch:
 	rm -rf build/calmismatch
 	mkdir -p build/calmismatch
 	status=0; \
 	$(SIGNOFF) sim calmismatch/sultank_calmismatch.toml calibration --corner tt -j 3 --out build/calmismatch/runs \
 	  > build/calmismatch/sim.txt 2>&1 || status=1; \
-	for run in $$(ls build/calmismatch/runs/spec/calibration | sort -V); do \
-	  awk -v run=$$run -v wanted="$(CALIBRATION_FIGURES)" \
-	    'BEGIN { count = split(wanted, names); line = run } \
-	     $$2 == "=" { value[$$1] = $$3 } \
-	     END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
-	    build/calmismatch/runs/spec/calibration/$$run/command.log; \
-	done | tee build/calmismatch/samples.txt; \
+	$(call calibration_lines,build/calmismatch); \
 	grep '^row ' build/calmismatch/sim.txt; \
+	exit $$status
+
+# The calibration bench with the inductor's Q at 9 and 15 at every corner, outside CI, six runs at once
+QSPREAD_JOBS ?= 6
+QSPREAD_CORNERS = tt_q9,slow_q9,fast_q9,tt_q15,slow_q15,fast_q15
+
+qspread:
+	rm -rf build/qspread
+	mkdir -p build/qspread
+	status=0; \
+	$(SIGNOFF) sim qspread/sultank_qspread.toml calibration --corner $(QSPREAD_CORNERS) --samples 0 -j $(QSPREAD_JOBS) \
+	  --out build/qspread/runs > build/qspread/sim.txt 2>&1 || status=1; \
+	$(call calibration_lines,build/qspread); \
+	grep '^row ' build/qspread/sim.txt; \
+	exit $$status
+
+# Every bench that reads the tail code, at the codes that the calibration bench lands on, outside CI.
+# The calibration, threshold and logic benches do not read trim_code, so they are left out.
+TRIMMED_CORNERS = tt_trimmed,slow_trimmed,fast_trimmed
+TRIMMED_BENCHES = main op startup tuning bands settle pushing model
+
+trimmed:
+	rm -rf build/trimmed
+	mkdir -p build/trimmed
+	status=0; \
+	$(SIGNOFF) sim trimmed/sultank_trimmed.toml $(TRIMMED_BENCHES) --corner $(TRIMMED_CORNERS) -j 8 \
+	  --out build/trimmed/runs > build/trimmed/sim.txt 2>&1 || status=1; \
+	grep '^row ' build/trimmed/sim.txt; \
 	exit $$status
 
 FORCE:

@@ -20,7 +20,7 @@ def control(supply):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
+    inductance, resistance = macro.inductor()
 
     # TANK ADMITTANCE AT THE OPERATING POINT
     text = macro.deck("bands bench, 16 bands at both tuning ends", 0, bands.VTUNE_LOW, supply, None,

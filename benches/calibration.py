@@ -87,10 +87,11 @@ def main():
     text = macro.deck("calibration bench, amp_trim in Icarus from enable", BAND, VTUNE, supply, None,
                       "enable", control, trim=logic_lines(supply, vvp))
     macro.run(workdir, "calibration", text)
-    report(measure.read_wrdata(workdir / "calibration"), supply)
+    trimmed = calibration.trimmed_codes(sys.argv[2]) if sys.argv[1:2] == ["--trimmed"] else {}
+    report(measure.read_wrdata(workdir / "calibration"), supply, trimmed.get(os.environ["SIGNOFF_CORNER"]))
 
 
-def report(data, supply):
+def report(data, supply, trimmed=None):
     result = calibration.analyse(data, supply, CLOCK_S)
     found = calibration.strobes(data, supply, STROBE_WINDOW_S)
     levels = calibration.detector_levels(data, found[0]["time"], result["settled_s"], STROBE_WINDOW_S)
@@ -117,6 +118,8 @@ def report(data, supply):
     print(f"amplitude_mv = {result['amplitude'] * 1e3:.1f}")
     print(f"amplitude_error_pct = {abs(result['amplitude'] / TARGET_V - 1) * 100:.2f}")
     print(f"core_ma = {result['core'] * 1e3:.3f}")
+    if trimmed is not None:
+        print(f"code_from_trimmed = {abs(result['code'] - trimmed)}")
     if below is not None:
         print(f"loop_below_mv = {below * 1e3:.1f}")
     if above is not None:

@@ -176,7 +176,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
+    inductance, resistance = macro.inductor()
     fit_points = [(code, vtune) for code in model.FIT_BANDS for vtune in model.FIT_VTUNES]
 
     # SMALL-SIGNAL GRID AND LARGE-SIGNAL CORRECTION

@@ -23,13 +23,20 @@ rtn tune_drive vtune 1k
 iref vdd iref 50u
 riref vdd iref 10meg
 
-* TRIM PINS AT THE RESET CODE
-* Code 20 (atrim4 and atrim2 high) with cal and det_clk low, each through 1 kohm, and det_out into a logic input
-rt4 vdd atrim4 1k
-rt3 atrim3 0 1k
-rt2 vdd atrim2 1k
-rt1 atrim1 0 1k
-rt0 atrim0 0 1k
+* TRIM PINS
+* The reset code 20 unless the corner gives trim_code, with cal and det_clk low, each through 1 kohm,
+* and det_out into a logic input
+.param trim_code=20
+bt4 trim4 0 v = ({floor(trim_code/16) - 2*floor(trim_code/32)}) * v(vdd)
+bt3 trim3 0 v = ({floor(trim_code/8) - 2*floor(trim_code/16)}) * v(vdd)
+bt2 trim2 0 v = ({floor(trim_code/4) - 2*floor(trim_code/8)}) * v(vdd)
+bt1 trim1 0 v = ({floor(trim_code/2) - 2*floor(trim_code/4)}) * v(vdd)
+bt0 trim0 0 v = ({trim_code - 2*floor(trim_code/2)}) * v(vdd)
+rt4 trim4 atrim4 1k
+rt3 trim3 atrim3 1k
+rt2 trim2 atrim2 1k
+rt1 trim1 atrim1 1k
+rt0 trim0 atrim0 1k
 rcal cal 0 1k
 rdetclk det_clk 0 1k
 cdetout det_out 0 5f

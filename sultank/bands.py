@@ -34,12 +34,22 @@ def probe_lines(code, vtune):
 
 
 def inductor(text):
-    """Series inductance and resistance of the tank inductor's subcircuit."""
+    """Series inductance and resistance of the tank inductor's subcircuit.
+
+    A value may name a parameter in braces that a .param line of the same text sets.
+    """
+    parameters = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE))
     values = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0][0].upper() in "LR":
-            values[fields[0][0].upper()] = spice_number(fields[3])
+            value = fields[3]
+            named = re.fullmatch(r"\{(\w+)\}", value)
+            if named:
+                if named.group(1) not in parameters:
+                    raise ValueError(f"inductor value {value} names no parameter of the file")
+                value = parameters[named.group(1)]
+            values[fields[0][0].upper()] = spice_number(value)
     if set(values) != {"L", "R"}:
         raise ValueError("inductor subcircuit needs one L and one R element")
     return values["L"], values["R"]

@@ -158,3 +158,16 @@ def detector_levels(data, first_strobe, settled, window=5e-9):
         "margin_settled": mean_before(time, margin, settled + window, window),
         "margin_end": mean_before(time, margin, end, window),
     }
+
+
+def trimmed_codes(text):
+    """Codes of the form tt=8,slow=15, a corner each, as make trimmed runs them."""
+    codes = {}
+    for item in text.split(","):
+        corner, _, code = item.partition("=")
+        if not corner.strip() or not code.strip().isdigit() or corner.strip() in codes:
+            raise ValueError(f"'{item}' is not a corner and its code, once each")
+        if not 0 <= int(code) < 2**CODE_BITS:
+            raise ValueError(f"code {code} of {corner} is outside the tail")
+        codes[corner.strip()] = int(code)
+    return codes

@@ -3,7 +3,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, trim
+from . import bands, measure, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -14,7 +14,8 @@ ENABLE_S = 2.05e-9  # middle of the enable edge
 # Transient step limit. Each frequency is taken back through the trapezoidal rule's phase error
 # (measure.trapezoidal_frequency): one band-6 transient at tt read 2445.17, 2445.17, 2445.21 and
 # 2445.54 MHz so corrected at 2.5, 5, 10 and 20 ps, where the raw figures fell from 2444.87 to 2426.57.
-STEP_PS = 10
+# Against 10 ps, 15 ps moved the model's coverage by 0.4 MHz at most.
+STEP_PS = 15
 # Figures that are differences of two runs at the same step (tuning gain, pushing, settling) or are
 # held to tens of MHz (the trimmed part) take 20 ps: corrected, a band-0 point at 0.3 V read 0.9 MHz
 # above a 2.5 ps run (0.15 MHz at 10 ps), and a band-6 point 0.4 MHz.
@@ -67,6 +68,7 @@ cwp div_p 0 10f
 cwn div_n 0 10f
 xdiv div_p div_n vdd_div 0 divider_input
 {extra}
+{parameters}
 .control
 set num_threads=1
 set wr_singlescale
@@ -112,6 +114,30 @@ def alter_band(code, supply):
 
 RESET_TRIM = 20
 
+# CORNER PARAMETERS
+# A corner of make trimmed gives trim_code, and one of make qspread gives inductor_r. signoff puts
+# them at the top of the header, where the project's own defaults would override them, so the deck
+# repeats them at its end.
+CORNER_PARAMETERS = ("trim_code", "inductor_r")
+
+
+def corner_parameter(name, default):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    return default if value in (None, "") else float(value)
+
+
+def inductor():
+    """The tank inductor's series inductance and resistance, with a corner's inductor_r in place of its own."""
+    inductance, resistance = bands.inductor((ROOT / "spice/inductor.spice").read_text())
+    return inductance, corner_parameter("inductor_r", resistance)
+
+
+def corner_trim_code():
+    code = corner_parameter("trim_code", RESET_TRIM)
+    if code != int(code):
+        raise ValueError(f"trim_code {code:g} is not a whole code")
+    return int(code)
+
 
 def trim_lines(code):
     """Tail code pins through 1 kohm, with cal and det_clk low and det_out into a logic input."""
@@ -119,6 +145,15 @@ def trim_lines(code):
         raise ValueError(f"tail code {code} is outside 0 to 31")
     lines = [f"rt{bit} {'vdd' if code >> bit & 1 else '0'} atrim{bit} 1k" for bit in range(5)]
     return "\n".join(lines + ["rcal cal 0 1k", "rdetclk det_clk 0 1k", "cdetout det_out 0 5f"])
+
+
+def parameter_lines():
+    lines = []
+    for name in CORNER_PARAMETERS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value not in (None, ""):
+            lines.append(f".param {name}={value}")
+    return "\n".join(lines)
 
 
 def deck(title, code, vtune, supply, temp, start, control, extra="", trim=None):
@@ -131,7 +166,8 @@ def deck(title, code, vtune, supply, temp, start, control, extra="", trim=None):
         supply=supply,
         enable=STARTS[start].format(supply=supply),
         bands=band_lines(code, supply),
-        trim=trim if trim is not None else trim_lines(RESET_TRIM),
+        trim=trim if trim is not None else trim_lines(corner_trim_code()),
+        parameters=parameter_lines(),
         vtune=vtune,
         extra=extra,
         control=control,

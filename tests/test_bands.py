@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -67,6 +68,18 @@ def test_inductor_values():
         pytest.approx(3e-9), pytest.approx(3.77))
     with pytest.raises(ValueError, match="one L and one R"):
         bands.inductor("L1 a b 3n\n")
+
+
+def test_inductor_value_from_its_parameter():
+    text = ".subckt inductor a b\nL1 a mid 3.0n\nR1 mid b {inductor_r}\n.ends\n.param inductor_r=5.11\n"
+    assert bands.inductor(text) == (pytest.approx(3e-9), pytest.approx(5.11))
+    with pytest.raises(ValueError, match="names no parameter"):
+        bands.inductor(text.replace(".param inductor_r=5.11", ""))
+
+
+def test_project_inductor_is_q_12():
+    inductance, resistance = bands.inductor((Path(__file__).resolve().parents[1] / "spice/inductor.spice").read_text())
+    assert 2 * math.pi * 2.4e9 * inductance / resistance == pytest.approx(12, abs=0.05)
 
 
 def ladder(step, fine, start=2.6e9):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sultank.calibration import (analyse, detector_levels, falling_edges, level_at, level_at_end, loop_trip,
-                                rising_edges, strobes)
+                                rising_edges, strobes, trimmed_codes)
 
 SUPPLY = 1.8
 CLOCK = 31.25e-9
@@ -294,3 +294,13 @@ def test_falling_edges_interpolate():
     t = np.arange(0, 10e-9, STEP)
     edges = falling_edges(t, pin(t, [2e-9, 6e-9], [4e-9]), SUPPLY / 2)
     assert edges == pytest.approx([4.05e-9], abs=1e-12)
+
+
+def test_trimmed_codes_read_each_corner():
+    assert trimmed_codes("tt=8,slow=15,fast=8") == {"tt": 8, "slow": 15, "fast": 8}
+
+
+@pytest.mark.parametrize("text", ["tt=8,tt=9", "tt", "tt=x", "=8", "tt=32"])
+def test_trimmed_codes_refuse_a_bad_list(text):
+    with pytest.raises(ValueError):
+        trimmed_codes(text)

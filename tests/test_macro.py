@@ -1,4 +1,6 @@
 import importlib
+import math
+import re
 
 import pytest
 
@@ -96,3 +98,46 @@ def test_step_limit_reaches_the_transient(monkeypatch, tmp_path):
                               step_ps=step)
     assert f"tran {macro.STEP_PS}p 25n 0 {macro.STEP_PS}p" in decks[0]
     assert "tran 20p 25n 0 20p" in decks[1]
+
+
+def test_trim_code_follows_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
+    assert macro.corner_trim_code() == macro.RESET_TRIM
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "8")
+    assert macro.corner_trim_code() == 8
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "8.5")
+    with pytest.raises(ValueError, match="not a whole code"):
+        macro.corner_trim_code()
+
+
+def test_corner_parameters_close_the_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "15")
+    monkeypatch.setenv("SIGNOFF_INDUCTOR_R", "5.11")
+    text = macro.deck("parameters", 8, 0.9, 1.8, None, "kick", "op")
+    assert "rt3 vdd atrim3 1k" in text and "rt4 0 atrim4 1k" in text
+    body = text.split(".include")[-1]
+    assert body.index(".param inductor_r=5.11") > body.index("xdut ")
+    assert ".param trim_code=15" in body
+    monkeypatch.delenv("SIGNOFF_INDUCTOR_R")
+    assert macro.inductor()[1] == pytest.approx(3.77)
+    monkeypatch.setenv("SIGNOFF_INDUCTOR_R", "5.11")
+    assert macro.inductor()[1] == pytest.approx(5.11)
+
+
+BIT = re.compile(r"^bt(\d) trim\1 0 v = \(\{(.+)\}\) \* v\(vdd\)$", re.MULTILINE)
+
+
+@pytest.mark.parametrize("deck", ["main.sp", "startup.sp", "op.sp"])
+def test_deck_trim_pins_spell_every_code(deck):
+    text = (macro.ROOT / "benches" / deck).read_text()
+    assert ".param trim_code=20" in text
+    bits = {int(bit): expression for bit, expression in BIT.findall(text)}
+    assert sorted(bits) == [0, 1, 2, 3, 4]
+    for code in range(32):
+        for bit, expression in bits.items():
+            value = eval(expression.replace("floor", "math.floor"), {"math": math, "trim_code": code})
+            assert value == code >> bit & 1
+    for bit in range(5):
+        assert f"rt{bit} trim{bit} atrim{bit} 1k" in text

@@ -191,6 +191,46 @@ def startup(root, out, run):
     finish(figure, out / "startup.png", run)
 
 
+def calibration_run(root, out, run):
+    path = root / "spec/calibration/tt/calibration"
+    data = measure.read_wrdata(path)
+    try:
+        time = data["time"]
+        differential = data["v(xdut.tank_p)"] - data["v(xdut.tank_n)"]
+        bits = [data[f"v(atrim{bit})"] for bit in range(5)]
+        strobe = data["v(det_clk)"]
+        below = data["v(det_out)"]
+    except KeyError as error:
+        raise ValueError(f"{path}: no column {error}") from None
+    half = max(strobe.max(), below.max()) / 2
+    code = sum((bit > half).astype(int) << index for index, bit in enumerate(bits))
+    try:
+        centres, amplitudes = measure.envelope(time, differential, macro.ENABLE_S, time[-1])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+    figure, (amplitude_axes, code_axes, logic_axes) = plt.subplots(
+        3, 1, figsize=(WIDTH_PX / DPI, 6.5), sharex=True, gridspec_kw={"height_ratios": [3, 2, 1.4]})
+    amplitude_axes.plot(centres * 1e9, amplitudes * 1e3, color=COLOURS["tt"], linewidth=1)
+    amplitude_axes.axhline(1100, color="black", linestyle=":", linewidth=1, label="target, 1.1 V")
+    amplitude_axes.set_ylabel("Tank peak (mV)")
+    amplitude_axes.legend(loc="lower right", fontsize=8)
+    code_axes.step(time * 1e9, code, where="post", color="black", linewidth=1)
+    code_axes.set_ylabel("Tail code")
+    code_axes.set_ylim(-1, 32)
+    logic_axes.plot(time * 1e9, strobe / (2 * half), color="tab:purple", linewidth=1, label="det_clk")
+    logic_axes.plot(time * 1e9, below / (2 * half) * 0.8 + 1.2, color="tab:orange", linewidth=1,
+                    label="det_out (below target)")
+    logic_axes.set_yticks([])
+    logic_axes.set_xlabel("Time (ns)")
+    logic_axes.legend(loc="upper left", fontsize=8, ncol=2)
+    for axes in (amplitude_axes, code_axes, logic_axes):
+        axes.grid(alpha=0.3)
+    amplitude_axes.set_title("Calibration from enable at tt, band 8, vtune 0.9 V (calibration bench)")
+    figure.tight_layout()
+    finish(figure, out / "calibration.png", run)
+
+
 def cell_picture(gds, properties, out, run):
     layout = db.Layout()
     try:
@@ -246,6 +286,7 @@ def main():
     needed += [run / "startup.dat" for run in (args.root / "spec/startup").glob("*_temp_*")]
     needed += [args.root / f"spec/model/{corner}/{name}" for corner in CORNERS
                for name in ("model_bands.csv", "model_noise.csv")]
+    needed += [args.root / "spec/calibration/tt/calibration"]
     needed += [args.layout / f"{cell}.gds" for cell in CELLS]
     missing = [str(path) for path in needed if not path.exists()]
     if missing:
@@ -256,6 +297,7 @@ def main():
         tuning(args.root, args.out, args.run)
         phase_noise(args.root, args.out, args.run)
         startup(args.root, args.out, args.run)
+        calibration_run(args.root, args.out, args.run)
         for cell in CELLS:
             cell_picture(args.layout / f"{cell}.gds", properties, args.out, args.run)
     except ValueError as error:

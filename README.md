@@ -31,7 +31,7 @@ without the loop, and every row below is signed off at that code.
 
 ## Results
 
-Figures from a CI run of 22 December 2026 on commit 48d5288 (.ci/run in a fresh clone on eight
+Figures from a CI run of 22 December 2026 on commit 0e3ce9e (.ci/run in a fresh clone on eight
 cores, with an empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only
 the rows of signoff/pending open, and on the three drawn cells' configurations, which each end
 SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their extracted netlists
@@ -39,38 +39,45 @@ SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their e
 loads, and the tank bus is an estimate. signoff's own table prints such mixed runs as "on the
 schematic". The model rows come from the model bench, built from the same netlists, and the phase
 noise is a model estimate. Every row is at the reset code 20, except the calibration rows, which end
-at the code that the loop picks.
+at the code that the loop picks. The five flow rows come from one run of the flow bench by signoff
+sim on the tree of the commit that adds it, and the row calibration_code, which came with that
+commit, is worked out from the codes of the CI run.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1332.8 mV | tt | extracted | met |
-| main_every_corner | at least 300 mV | 1248.1 mV | slow | extracted | met |
-| supply_current | at most 3.4 mA | 3.003 mA | tt | extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1332.5 mV | tt | extracted | met |
+| main_every_corner | at least 300 mV | 1247.3 mV | slow | extracted | met |
+| supply_current | at most 3.4 mA | 3.016 mA | tt | extracted | met |
 | headroom | at least 100 mV | 193 mV | slow | extracted | met |
-| startup, t90 after enable | at most 150 ns | 58.52 ns | slow, 85 C | extracted | met |
-| kvco_min | at least 15 MHz/V | 24.62 MHz/V | fast | extracted | met |
-| kvco_max | at most 70 MHz/V | 57.71 MHz/V | slow | extracted | met |
-| trim, error after trim | at most 25 MHz | 5.65 MHz | fast | extracted | met |
-| coverage, over -40 to 85 C | at least 0 MHz | 7.9 MHz | slow | model | met |
+| startup, t90 after enable | at most 150 ns | 57.75 ns | slow, 85 C | extracted | met |
+| kvco_min | at least 15 MHz/V | 24.78 MHz/V | fast | extracted | met |
+| kvco_max | at most 70 MHz/V | 58.53 MHz/V | slow | extracted | met |
+| trim, error after trim | at most 25 MHz | 7.10 MHz | fast | extracted | met |
+| coverage, over -40 to 85 C | at least 0 MHz | 8.7 MHz | fast | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | extracted, bands bench (.ac) | met |
 | phase_noise at 1 MHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | met |
-| model_agreement | at most 0.5% | 0.057% | slow | model against extracted | met |
+| model_agreement | at most 0.5% | 0.058% | slow | model against extracted | met |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
-| five flow rows | | | | | pending, the OpenROAD flow is not built yet |
+| flow_route_violations | at most 0 | 0 | | stock OpenROAD flow, sky130hd (flow bench) | met |
+| flow_setup_slow, 5% derate | at least 0 ns | 14.31 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_setup_fast, 5% derate | at least 0 ns | 17.10 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_hold_slow, 5% derate | at least 0 ns | 0.526 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_hold_fast, 5% derate | at least 0 ns | 0.196 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
 | phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | stretch, met |
-| pushing_stretch | at most 15 MHz/V | 44.51 MHz/V | slow | extracted | stretch, missed after three attempts |
-| startup_hold (own row) | at least 90% | 99.8% | fast, 85 C | extracted | met |
+| pushing_stretch | at most 15 MHz/V | 46.14 MHz/V | slow | extracted | stretch, missed after three attempts |
+| startup_hold (own row) | at least 90% | 99.3% | slow | extracted | met |
 | calibration_amplitude (own row) | within 5% of 1.1 V | 4.51% | fast | transistors with logic in Icarus | met |
 | calibration_status (own row) | done, low and error low | met | every corner | transistors with logic in Icarus | met |
 | calibration_clocks (own row) | at most 12 | 10 | every corner | transistors with logic in Icarus | met |
 | calibration_detector_settled (own row) | vthr within 1 mV | 0.04 mV | slow | transistors with logic in Icarus | met |
 | threshold (own row), sine and tank shape | within 10% | 5.39% | fast, sine | schematic detector and comparator | met |
 | threshold_mismatch (own row), 20 samples | within 10% | 5.12% | tt, sample 17, shape | schematic detector and comparator | met |
-| settle (own row) | at most 2 MHz | 0.548 MHz | fast | extracted | met |
-| bank_stress (own row) | at least 0 mV | 15.9 mV | slow | extracted | met |
-| bank_switch_node (own row) | at most 1.95 V | 1.680 V | fast | extracted | met |
-| overlap_over_temperature (own row), nominal | at least 30% | 34.11% | slow | model | met |
+| settle (own row) | at most 2 MHz | 0.517 MHz | fast | extracted | met |
+| bank_stress (own row) | at least 0 mV | 16.4 mV | slow | extracted | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.683 V | fast | extracted | met |
+| overlap_over_temperature (own row), nominal | at least 30% | 34.32% | slow | model | met |
+| calibration_code (own row) | within 1 code of make trimmed's | 0, that run's codes against the list | every corner | transistors with logic in Icarus | met |
 
 The calibration bench landed as follows in that run, with the loop's trip (between the highest
 amplitude read below the target and the lowest read at or above it) beside the threshold bench's:
@@ -124,9 +131,12 @@ excursions and harmonics, from whole-macro runs), stepping the amplitude once a 
 calmismatch runs the calibration bench at tt under 10 mismatch samples of the whole macro, outside
 CI, and the design notes keep its results.
 
-Every row is signed off at the reset code 20. The rows have not yet been run at the codes that the
-loop lands on, and the inductor's Q spread has not been run through the loop. Both are the next
-piece of work.
+Every row is signed off at the reset code 20. make trimmed runs every bench that reads the tail code
+at the codes that the calibration lands on (8, 15 and 8 at tt, slow and fast), and every binding row
+held there, with the phase-noise estimate at -115.1 dBc/Hz at fast. make qspread runs the
+calibration with the inductor's Q at 9 and 15. At fast the loop then lands 5.43% and 6.79% above
+the target, outside the 5% of calibration_amplitude, and both cases are open in signoff/pending. The
+datasheet's Amplitude trim section and the design notes hold both runs.
 
 ## Model
 
@@ -267,12 +277,16 @@ make layout     # draws gm_cell, varactor and bank into build/layout
 make test       # what CI runs: the unit tests, the layouts, then signoff run on every configuration
 make -j4 crossings   # the crossings of the specification's ranges, outside CI
 make calmismatch     # the calibration bench at tt under 10 mismatch samples, outside CI
+make trimmed         # every bench that reads the tail code, at the codes the loop picks, outside CI
+make qspread         # the calibration bench with the inductor's Q at 9 and 15, outside CI
+flow/run.sh build/flow   # amp_trim through the stock OpenROAD flow and OpenSTA at slow and fast
 make figures RUN="..."   # the datasheet's plots from build/signoff/sultank, outside CI
 ```
 
 The project needs `signoff`, the sign-off command installed on these machines, along with ngspice,
-Magic, netgen, KLayout's Python module (in `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and
-Python 3 with numpy and pytest. The plots also need matplotlib. `signoff run` ends with one verdict
+Magic, netgen, KLayout's Python module (in `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and OpenSTA (sta), and Python 3 with
+numpy and pytest. The plots also need matplotlib. `signoff run` ends with one verdict
 line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list in `signoff/pending`, which CI prints.
 
@@ -288,12 +302,17 @@ pending list in `signoff/pending`, which CI prints.
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings that make crossings runs |
 | calmismatch/ | the configuration that make calmismatch runs |
+| trimmed/, qspread/ | the configurations that make trimmed and make qspread run |
+| flow/ | amp_trim's configuration and constraints for the stock OpenROAD flow, and its run script |
 | doc/ | datasheet, design review and design notes, and in doc/figures the datasheet's plots with the scripts that made them |
 
 ## Bench times
 
 A full CI must stay within 10,000 s of CPU, about 85 minutes on a machine with two cores, and
-.ci/run prints its wall and CPU time. The CI run on commit 48d5288 printed 25,799 s of CPU. The
+.ci/run prints its wall and CPU time. The CI run on commit 48d5288 printed 25,799 s of CPU, and the
+one on commit 0e3ce9e, after the cuts below, 2755 s of wall time and 11,877 s of CPU, still over the
+budget. The design notes (CI time after the second round) give that run's time bench by bench and
+the cuts tried since. The model's transients now run at 15 ps. The
 table gives the CPU of one run at tt before and after the second round of cuts, measured with
 `signoff sim signoff/sultank.toml BENCH --corner tt --samples 0 -j 1` on 22 December 2026, the
 first column on commit d1fe7ab with three benches at once, the second on the tree committed with this
@@ -308,7 +327,7 @@ table with up to seven at once.
 | tuning | 3 | 1027 s | 277 s | 20 ps step limit in the corner sweep, 10 ps in the tester readings, KLU |
 | pushing | 3 | 216 s | 98 s | 20 ps step limit, KLU |
 | bands | 20 mismatch samples at tt | 77 s | 18 s | no transient |
-| model | 3, and 3 for a planted fault | 1255 s | 569 s | 10 ps step limit, KLU, 20 ns transients |
+| model | 3, and 3 for a planted fault | 1255 s | 569 s | 10 ps step limit (15 ps since), KLU, 20 ns transients |
 | calibration | 3 | 916 s | 916 s | unchanged, 8 ps with KLU |
 | threshold | 3, and 20 mismatch samples at tt | 29 s | 29 s | |
 | logic, reset | 1 each, and 1 more logic run for a planted fault | a few seconds | a few seconds | |
@@ -319,6 +338,6 @@ solver) give the comparison runs and every row's figure before and after. Covera
 error moved by more than a tenth of their margins, because the 5 ps runs of before read every
 frequency 1.2 MHz low. Every other row moved by less than a tenth of its margin. The calibration
 bench stays at 8 ps, because at 16 ps it kept its codes but read the amplitude 5.6 to 9.0 mV low.
-CI sets SULTANK_SIDE_BY_SIDE to 1, because signoff already runs the benches side by side on every
-core.
+CI sets SULTANK_SIDE_BY_SIDE to 2, because signoff already runs the benches side by side on every
+core, and make test runs the four configurations at once.
 

@@ -441,6 +441,32 @@ Coverage and trim moved by more than a tenth of their margins, because the trans
 are now taken back through the step's phase error, and the 5 ps runs read low by 1.2 MHz. The
 pushing stretch row read 46.14 MHz/V at slow against 44.51.
 
+## CI time after the second round
+
+The CI run on commit 0e3ce9e, with SULTANK_SIDE_BY_SIDE at 1, printed 2755 s of wall time and
+11,877 s of CPU, still over the 10,000 s budget. Its run folders put the time (first to last file of
+each run, one simulation at a time) at 3033 s for calibration, 1890 s for the model bench and 1584 s
+for its planted fault, 1474 s for settle, 908 s for tuning, 851 s for threshold, 749 s for startup,
+360 s for pushing, 316 s for bands, 1005 s for main with its fault and the cell configurations, and
+29 s for op.
+
+- **Kept.** The model's transients run at 15 ps. Against 10 ps (both with a 14 ns window, model at
+  every corner, signoff sim) coverage moved by 0.4 MHz, the overlap over temperature by 0.08 points
+  and the phase noise by 0.2 dB at most.
+- **Dropped: settle at 30 ps.** The slow corner's error read 0.453 MHz against 0.113 MHz at 20 ps,
+  more than a tenth of its margin, for 15% less CPU.
+- **Dropped: model transients of 14 ns** (8 to 14 ns window). The overlap over temperature at slow
+  read 34.91% against 34.32% and the phase noise moved by 0.3 dB, so the amplitude had not settled.
+- **Dropped: calibration at 16 ps.** Even with each cycle's extremes taken from a parabola through
+  three samples, the amplitude read 4.8, 3.8 and 6.7 mV below the 8 ps run at tt, slow and fast.
+- **Dropped: stopping the threshold bench's passes at the trip.** The trips stayed the same and the
+  CPU did not fall (28 s against 29 s at tt).
+- **Dropped: reltol of 3e-3.** A band-6 transient took 3% fewer iterations.
+
+That run took 2755 s of wall time, because with one simulation at a time the model's planted fault ran its
+three corners for 17 minutes. CI now runs two simulations a bench (SULTANK_SIDE_BY_SIDE=2) and the
+four configurations at once.
+
 ## Loop against the threshold bench
 
 In the CI run on commit 48d5288 the loop landed on codes 8, 15 and 8 at tt, slow and fast, at 0.33,
@@ -489,3 +515,74 @@ done high and low and error low after 10 clocks, and vthr moved by 0.01 mV at mo
 - The same make run reported the vthr rows as not measured, because every sample printed 0.01 mV
   and signoff took that for a figure in the wrong unit. The calibration bench now declares
   vthr_drift_mv as printed.
+
+## Inductor Q spread
+
+make qspread ran the calibration bench at every corner with the inductor's series resistance set for
+a Q of 9 (5.03 ohm) and of 15 (3.02 ohm) at 2.4 GHz, the 3 nH kept, on the tree of commit 0e3ce9e
+with the corner parameters of this note's commit added (inductor_r in the corner). The Q of 12 rows
+are those of the CI run on commit 0e3ce9e. Every run ended with done high and low and error low
+after 10 clocks, and vthr moved by 0.04 mV at most.
+
+| corner | Q | code | tank differential peak | from 1.1 V | core current | loop's trip between |
+|---|---|---|---|---|---|---|
+| tt | 9 | 19 | 1099.5 mV | 0.05% | 1.929 mA | 1080.5 and 1099.0 mV |
+| tt | 12 | 8 | 1103.7 mV | 0.33% | 1.437 mA | 1078.4 and 1102.1 mV |
+| tt | 15 | 2 | 1108.5 mV | 0.77% | 1.160 mA | 1078.0 and 1107.5 mV |
+| slow | 9 | 30 | 1064.5 mV | 3.23% | 2.251 mA | 1048.6 and 1064.1 mV |
+| slow | 12 | 15 | 1067.9 mV | 2.92% | 1.660 mA | 1049.7 and 1068.9 mV |
+| slow | 15 | 7 | 1068.3 mV | 2.88% | 1.324 mA | 1044.9 and 1069.9 mV |
+| fast | 9 | 19 | 1159.7 mV | 5.43% | 1.970 mA | 1138.1 and 1159.2 mV |
+| fast | 12 | 8 | 1149.6 mV | 4.51% | 1.465 mA | 1121.1 and 1147.6 mV |
+| fast | 15 | 3 | 1174.7 mV | 6.79% | 1.229 mA | 1141.2 and 1174.8 mV |
+
+- The loop stays inside its range in every case. At slow with a Q of 9 it lands at code 30, one step
+  below the top, so a part with a lower Q at the slow corner would raise low.
+- **The fast corner misses 5% at both ends of the spread** (5.43% at a Q of 9 and 6.79% at 15). The
+  detector trips 2 to 4% high at fast (the loop's brackets above), and at a Q of 15 one code step
+  near code 3 is a larger share of the current, so the landing lies further above the trip. Both
+  cases are listed in signoff/pending as a first attempt. The other rows were not run at these Q
+  values.
+
+## Logic through the flow
+
+amp_trim runs through the stock OpenROAD flow for sky130hd with flow/config.mk and
+flow/constraint.sdc, and flow/run.sh then runs OpenSTA on the routed netlist and the flow's SPEF, once
+with the slow Liberty (ss, 100 C, 1.60 V) and once with the fast (ff, -40 C, 1.95 V), each with a 5%
+derate early and late. The flow bench runs that script and reads the router's log, the two slack
+reports and the final cell report.
+
+- The flow repairs both corners (CORNERS = slow fast), with a hold margin of 0.15 ns, and repairs
+  timing after the clock tree with the SDC read again, because the port budgets count from the
+  built tree.
+- Inputs and outputs each take 40% of the 31.25 ns period, for a controller on the same reference.
+  en and rst_n get the same budget, although amp_trim synchronises en. The slack reports therefore
+  judge en as a synchronous input, which is the harder case.
+- Both corners are timed with the flow's one nominal SPEF, not with maximum RC at slow and minimum
+  RC at fast.
+- One run of the flow bench took 4 min 47 s of wall time and 288 s of CPU on one core (signoff sim on
+  the working tree that added it). Global and detailed routing took 72 and 84 s of it.
+
+The run gave no route violations, setup slack of 14.31 and 17.10 ns and hold slack of 0.526 and
+0.196 ns at slow and fast, with 238 cells and 2030.7 um2 of cells in a 65 by 65 um die. The worst
+hold paths are a register's own loop at fast and the reset removal check, which the flow repaired
+with four hold buffers after the clock tree. Neither the flow's GDS nor its netlist was checked by
+DRC or LVS outside the flow.
+
+## Rows at the calibrated codes
+
+The decks and command benches take the tail code from a corner's trim_code, and keep the reset code
+20 where a corner gives none (signoff writes a corner's parameters again at the end of a deck, after
+its own default, and macro.deck does the same for the command benches). make trimmed runs
+trimmed/sultank_trimmed.toml, whose corners tt_trimmed, slow_trimmed and fast_trimmed carry the codes
+8, 15 and 8 that the calibration bench landed on in the CI run on commit 0e3ce9e. The calibration
+bench is told the same codes on its command line and prints its distance from them, which the
+calibration_code row holds to one step. A unit test checks that the two lists agree.
+
+make trimmed on the tree of the commit that adds it met every binding row at all three calibrated
+corners. The datasheet's Amplitude trim section has the table. Against the reset code the macro
+draws 0.26 to 0.69 mA less, the swing at the divider falls to 1121.9 mV at tt, and the margins that
+move most are coverage at fast (6.5 against 8.7 MHz) and the phase-noise estimate at fast (-115.1
+against -116.4 dBc/Hz, the tank's peak falling from 1.399 to 1.130 V). The estimate stays at or
+below -115 dBc/Hz at every corner, with 0.1 dB to spare at fast. The pushing stretch row reads 50.15
+MHz/V at slow. Nothing was changed in the design for these runs.
