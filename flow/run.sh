@@ -18,6 +18,8 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # FLOW
+# make test runs under make, whose flags and job server would otherwise reach the flow's own make
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" finish \
   > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; echo "run.sh: the flow failed, see $out/flow.log" >&2; exit 1; }
 
