@@ -31,39 +31,37 @@ without the loop, and every row below is signed off at that code.
 
 ## Results
 
-Figures from a CI run of 22 December 2026 on commit 0e3ce9e (.ci/run in a fresh clone on eight
-cores, with an empty HOME): `signoff run` on signoff/sultank.toml, which ends SIGNOFF OPEN with only
-the rows of signoff/pending open, and on the three drawn cells' configurations, which each end
-SIGNOFF PASS. In sultank.toml the gm cell, the varactor and the bank are their extracted netlists
-(capacitance only), the tail, buffer, peak detector and comparator are schematic with estimated wire
+Figures from a CI run of 23 December 2026 on commit a60d5bc (.ci/run in a fresh clone on eight
+cores, with an empty HOME): `signoff run` on signoff/sultank.toml and on the three drawn cells'
+configurations, which each end SIGNOFF PASS (the pushing stretch row is missed and gates nothing).
+In sultank.toml the gm cell, the varactor and the bank are their extracted netlists (capacitance
+only), the tail, buffer, peak detector and comparator are schematic with estimated wire
 loads, and the tank bus is an estimate. signoff's own table prints such mixed runs as "on the
 schematic". The model rows come from the model bench, built from the same netlists, and the phase
 noise is a model estimate. Every row is at the reset code 20, except the calibration rows, which end
-at the code that the loop picks. The five flow rows come from one run of the flow bench by signoff
-sim on the tree of the commit that adds it, and the row calibration_code, which came with that
-commit, is worked out from the codes of the CI run.
+at the code that the loop picks.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1332.5 mV | tt | extracted | met |
-| main_every_corner | at least 300 mV | 1247.3 mV | slow | extracted | met |
-| supply_current | at most 3.4 mA | 3.016 mA | tt | extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1332.4 mV | tt | extracted | met |
+| main_every_corner | at least 300 mV | 1247.2 mV | slow | extracted | met |
+| supply_current | at most 3.4 mA | 3.015 mA | tt | extracted | met |
 | headroom | at least 100 mV | 193 mV | slow | extracted | met |
-| startup, t90 after enable | at most 150 ns | 57.75 ns | slow, 85 C | extracted | met |
+| startup, t90 after enable | at most 150 ns | 57.74 ns | slow, 85 C | extracted | met |
 | kvco_min | at least 15 MHz/V | 24.78 MHz/V | fast | extracted | met |
 | kvco_max | at most 70 MHz/V | 58.53 MHz/V | slow | extracted | met |
 | trim, error after trim | at most 25 MHz | 7.10 MHz | fast | extracted | met |
-| coverage, over -40 to 85 C | at least 0 MHz | 8.7 MHz | fast | model | met |
+| coverage, over -40 to 85 C | at least 0 MHz | 8.6 MHz | fast | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | extracted, bands bench (.ac) | met |
 | phase_noise at 1 MHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | met |
-| model_agreement | at most 0.5% | 0.058% | slow | model against extracted | met |
+| model_agreement | at most 0.5% | 0.057% | slow | model against extracted | met |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | flow_route_violations | at most 0 | 0 | | stock OpenROAD flow, sky130hd (flow bench) | met |
-| flow_setup_slow, 5% derate | at least 0 ns | 14.31 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_setup_slow, 5% derate | at least 0 ns | 14.314 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
 | flow_setup_fast, 5% derate | at least 0 ns | 17.10 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
-| flow_hold_slow, 5% derate | at least 0 ns | 0.526 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
-| flow_hold_fast, 5% derate | at least 0 ns | 0.196 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_hold_slow, 5% derate | at least 0 ns | 0.5259 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
+| flow_hold_fast, 5% derate | at least 0 ns | 0.1962 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
 | phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | stretch, met |
 | pushing_stretch | at most 15 MHz/V | 46.14 MHz/V | slow | extracted | stretch, missed after three attempts |
 | startup_hold (own row) | at least 90% | 99.3% | slow | extracted | met |
@@ -75,9 +73,9 @@ commit, is worked out from the codes of the CI run.
 | threshold_mismatch (own row), 20 samples | within 10% | 5.12% | tt, sample 17, shape | schematic detector and comparator | met |
 | settle (own row) | at most 2 MHz | 0.517 MHz | fast | extracted | met |
 | bank_stress (own row) | at least 0 mV | 16.4 mV | slow | extracted | met |
-| bank_switch_node (own row) | at most 1.95 V | 1.683 V | fast | extracted | met |
-| overlap_over_temperature (own row), nominal | at least 30% | 34.32% | slow | model | met |
-| calibration_code (own row) | within 1 code of make trimmed's | 0, that run's codes against the list | every corner | transistors with logic in Icarus | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.682 V | fast | extracted | met |
+| overlap_over_temperature (own row), nominal | at least 30% | 34.38% | slow | model | met |
+| calibration_code (own row) | within 1 code of make trimmed's | 0 | every corner | transistors with logic in Icarus | met |
 
 The calibration bench landed as follows in that run, with the loop's trip (between the highest
 amplitude read below the target and the lowest read at or above it) beside the threshold bench's:
@@ -309,14 +307,15 @@ pending list in `signoff/pending`, which CI prints.
 ## Bench times
 
 A full CI must stay within 10,000 s of CPU, about 85 minutes on a machine with two cores, and
-.ci/run prints its wall and CPU time. The CI run on commit 48d5288 printed 25,799 s of CPU, and the
-one on commit 0e3ce9e, after the cuts below, 2755 s of wall time and 11,877 s of CPU, still over the
-budget. The design notes (CI time after the second round) give that run's time bench by bench and
-the cuts tried since. The model's transients now run at 15 ps. The
-table gives the CPU of one run at tt before and after the second round of cuts, measured with
-`signoff sim signoff/sultank.toml BENCH --corner tt --samples 0 -j 1` on 22 December 2026, the
-first column on commit d1fe7ab with three benches at once, the second on the tree committed with this
-table with up to seven at once.
+.ci/run prints its wall and CPU time. The CI run on commit 48d5288 printed 25,799 s of CPU, the one
+on commit 0e3ce9e, after the cuts below, 2755 s of wall time and 11,877 s of CPU, and the one on
+commit a60d5bc, with the model's transients at 15 ps and the flow bench added, 1801 s of wall time
+and 10,589 s of CPU. The budget is missed by 6% after three recorded rounds and stays in
+signoff/pending. The design notes (CI time after the second round) give the time bench by bench and
+the cuts that were tried and dropped. The table gives the CPU of one run at tt before and after the
+second round of cuts, measured with `signoff sim signoff/sultank.toml BENCH --corner tt --samples 0
+-j 1` on 22 December 2026, the first column on commit d1fe7ab with three benches at once, the second
+on the tree committed as 0e3ce9e with up to seven at once.
 
 | bench | runs in a full CI | CPU before | CPU after | what changed |
 |---|---|---|---|---|

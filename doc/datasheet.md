@@ -256,7 +256,7 @@ The phase-noise column is the model bench at the calibrated code (make trimmed, 
 
 make trimmed ran every bench that reads the tail code (main, op, startup, tuning, bands, settle,
 pushing and model) at each corner with the code that the calibration lands on there (8, 15 and 8 at
-tt, slow and fast), on the working tree of the commit that adds it, with the overlap's 20 mismatch
+tt, slow and fast), on the tree committed as 5f5ea77, with the overlap's 20 mismatch
 samples at each calibrated corner. The calibration, threshold and logic benches do not read the code
 and were not run again. Every row is met at the calibrated codes, and the phase-noise estimate stays
 at or below -115 dBc/Hz.
@@ -289,8 +289,8 @@ holds its code within one step of these codes at every corner (calibration_code)
 ### Inductor Q spread
 
 make qspread ran the calibration bench at every corner with the inductor's Q at 9 and 15 (its series
-resistance changed, its 3 nH kept), on the tree of commit 0e3ce9e with the corner parameters of the
-commit that adds make qspread. The Q of 12 is the CI run. Every run ended with done high and low and
+resistance changed, its 3 nH kept), on the tree committed as 5f5ea77. The Q of 12 is the CI run on
+commit 0e3ce9e. Every run ended with done high and low and
 error low after 10 clocks.
 
 | corner | Q 9: code, peak, current | Q 12: code, peak, current | Q 15: code, peak, current |
@@ -307,8 +307,8 @@ the top of the range.
 
 amp_trim goes through the stock OpenROAD flow for sky130hd (flow/), and OpenSTA then times the routed
 result with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, each with a 5%
-derate early and late and the flow's nominal parasitics. The figures come from the flow bench run by
-signoff sim on the working tree of the commit that adds it.
+derate early and late and the flow's nominal parasitics. The figures come from the flow bench in the
+CI run on commit a60d5bc.
 
 | figure | value | limit |
 |---|---|---|
@@ -324,7 +324,7 @@ signoff sim on the working tree of the commit that adds it.
 
 ## What was not run
 
-- CI on a machine with two cores. The CI run on commit 0e3ce9e printed 11,877 s of CPU, over the
+- CI on a machine with two cores. The CI run on commit a60d5bc printed 10,589 s of CPU, over the
   10,000 s budget (README, Bench times).
 - Antenna and density rules, which signoff leaves out, and any DRC or LVS of amp_trim's routed
   layout beyond the flow's own checks.

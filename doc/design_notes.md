@@ -463,9 +463,13 @@ for its planted fault, 1474 s for settle, 908 s for tuning, 851 s for threshold,
   CPU did not fall (28 s against 29 s at tt).
 - **Dropped: reltol of 3e-3.** A band-6 transient took 3% fewer iterations.
 
-That run took 2755 s of wall time, because with one simulation at a time the model's planted fault ran its
-three corners for 17 minutes. CI now runs two simulations a bench (SULTANK_SIDE_BY_SIDE=2) and the
-four configurations at once.
+That run took 2755 s of wall time, because with one simulation at a time the model's planted fault
+ran its three corners for 17 minutes. CI now runs two simulations a bench (SULTANK_SIDE_BY_SIDE=2)
+and the four configurations at once. The CI run on commit a60d5bc, with the model at 15 ps and the
+flow bench (about 290 s on one core) added, printed 1801 s of wall time and 10,589 s of CPU. The
+budget is missed by 6% after three recorded rounds (25,799, 11,877 and 10,589 s) and stays open.
+The calibration bench at 8 ps over 740 ns and the model bench, which runs six times with its planted
+fault, take more than half of it.
 
 ## Loop against the threshold bench
 
@@ -519,8 +523,8 @@ done high and low and error low after 10 clocks, and vthr moved by 0.01 mV at mo
 ## Inductor Q spread
 
 make qspread ran the calibration bench at every corner with the inductor's series resistance set for
-a Q of 9 (5.03 ohm) and of 15 (3.02 ohm) at 2.4 GHz, the 3 nH kept, on the tree of commit 0e3ce9e
-with the corner parameters of this note's commit added (inductor_r in the corner). The Q of 12 rows
+a Q of 9 (5.03 ohm) and of 15 (3.02 ohm) at 2.4 GHz, the 3 nH kept, on the tree committed as
+5f5ea77 (inductor_r in the corner). The Q of 12 rows
 are those of the CI run on commit 0e3ce9e. Every run ended with done high and low and error low
 after 10 clocks, and vthr moved by 0.04 mV at most.
 
@@ -558,12 +562,18 @@ reports and the final cell report.
 - Inputs and outputs each take 40% of the 31.25 ns period, for a controller on the same reference.
   en and rst_n get the same budget, although amp_trim synchronises en. The slack reports therefore
   judge en as a synchronous input, which is the harder case.
+- **The flow failed under make test.** In the first CI run with the flow bench (commit 5f5ea77) the
+  flow stopped after the floorplan with "Target 'finish' not remade because of errors" and no error
+  of its own. make test now runs the four configurations under make -k -j 4, and its flags and job
+  server reached the flow's make through the environment. flow/run.sh clears MAKEFLAGS, MFLAGS and
+  MAKELEVEL before it calls the flow, and the flow bench then passed under the same make call and in
+  the CI run on commit a60d5bc.
 - Both corners are timed with the flow's one nominal SPEF, not with maximum RC at slow and minimum
   RC at fast.
 - One run of the flow bench took 4 min 47 s of wall time and 288 s of CPU on one core (signoff sim on
-  the working tree that added it). Global and detailed routing took 72 and 84 s of it.
+  the tree committed as 5f5ea77, outside make). Global and detailed routing took 72 and 84 s of it.
 
-The run gave no route violations, setup slack of 14.31 and 17.10 ns and hold slack of 0.526 and
+That run and the flow bench in the CI run on commit a60d5bc gave no route violations, setup slack of 14.31 and 17.10 ns and hold slack of 0.526 and
 0.196 ns at slow and fast, with 238 cells and 2030.7 um2 of cells in a 65 by 65 um die. The worst
 hold paths are a register's own loop at fast and the reset removal check, which the flow repaired
 with four hold buffers after the clock tree. Neither the flow's GDS nor its netlist was checked by
@@ -579,7 +589,7 @@ trimmed/sultank_trimmed.toml, whose corners tt_trimmed, slow_trimmed and fast_tr
 bench is told the same codes on its command line and prints its distance from them, which the
 calibration_code row holds to one step. A unit test checks that the two lists agree.
 
-make trimmed on the tree of the commit that adds it met every binding row at all three calibrated
+make trimmed on the tree committed as 5f5ea77 met every binding row at all three calibrated
 corners. The datasheet's Amplitude trim section has the table. Against the reset code the macro
 draws 0.26 to 0.69 mA less, the swing at the divider falls to 1121.9 mV at tt, and the margins that
 move most are coverage at fast (6.5 against 8.7 MHz) and the phase-noise estimate at fast (-115.1
