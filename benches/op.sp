@@ -26,17 +26,7 @@ riref vdd iref 10meg
 * TRIM PINS
 * The reset code 20 unless the corner gives trim_code, with cal and det_clk low, each through 1 kohm,
 * and det_out into a logic input
-.param trim_code=20
-bt4 trim4 0 v = ({floor(trim_code/16) - 2*floor(trim_code/32)}) * v(vdd)
-bt3 trim3 0 v = ({floor(trim_code/8) - 2*floor(trim_code/16)}) * v(vdd)
-bt2 trim2 0 v = ({floor(trim_code/4) - 2*floor(trim_code/8)}) * v(vdd)
-bt1 trim1 0 v = ({floor(trim_code/2) - 2*floor(trim_code/4)}) * v(vdd)
-bt0 trim0 0 v = ({trim_code - 2*floor(trim_code/2)}) * v(vdd)
-rt4 trim4 atrim4 1k
-rt3 trim3 atrim3 1k
-rt2 trim2 atrim2 1k
-rt1 trim1 atrim1 1k
-rt0 trim0 atrim0 1k
+.include benches/trim_pins.spice
 rcal cal 0 1k
 rdetclk det_clk 0 1k
 cdetout det_out 0 5f

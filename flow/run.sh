@@ -36,8 +36,6 @@ link_design amp_trim
 read_spef $results/6_final.spef
 set ::clock_tree_built 1
 source $here/constraint.sdc
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 report_checks -path_delay max -fields {slew cap fanout} -digits 4 > $out/timing_$corner.rpt
 report_checks -path_delay min -fields {slew cap fanout} -digits 4 >> $out/timing_$corner.rpt
 set report [open $out/slack_$corner.rpt w]

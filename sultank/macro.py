@@ -121,9 +121,14 @@ RESET_TRIM = 20
 CORNER_PARAMETERS = ("trim_code", "inductor_r")
 
 
+def corner_text(name):
+    """The corner's value of a parameter as signoff hands it to a command, or None."""
+    return os.environ.get(f"SIGNOFF_{name.upper()}") or None
+
+
 def corner_parameter(name, default):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    return default if value in (None, "") else float(value)
+    value = corner_text(name)
+    return default if value is None else float(value)
 
 
 def inductor():
@@ -148,12 +153,7 @@ def trim_lines(code):
 
 
 def parameter_lines():
-    lines = []
-    for name in CORNER_PARAMETERS:
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value not in (None, ""):
-            lines.append(f".param {name}={value}")
-    return "\n".join(lines)
+    return "\n".join(f".param {name}={corner_text(name)}" for name in CORNER_PARAMETERS if corner_text(name))
 
 
 def deck(title, code, vtune, supply, temp, start, control, extra="", trim=None):

@@ -130,8 +130,12 @@ BIT = re.compile(r"^bt(\d) trim\1 0 v = \(\{(.+)\}\) \* v\(vdd\)$", re.MULTILINE
 
 
 @pytest.mark.parametrize("deck", ["main.sp", "startup.sp", "op.sp"])
-def test_deck_trim_pins_spell_every_code(deck):
-    text = (macro.ROOT / "benches" / deck).read_text()
+def test_decks_take_the_trim_pins(deck):
+    assert ".include benches/trim_pins.spice" in (macro.ROOT / "benches" / deck).read_text()
+
+
+def test_trim_pins_spell_every_code():
+    text = (macro.ROOT / "benches/trim_pins.spice").read_text()
     assert ".param trim_code=20" in text
     bits = {int(bit): expression for bit, expression in BIT.findall(text)}
     assert sorted(bits) == [0, 1, 2, 3, 4]
