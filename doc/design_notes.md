@@ -381,6 +381,62 @@ varactor and bank).
   mode 7 to 19% low, because the common mode goes in through the tank's 5.15 kohm resistors. The
   loop now lands on other codes (below), so the shape should be taken again at those codes.
 
+## Threshold over the corners
+
+The second detector's trip moved from -4.2% at slow to +5.4% at fast, and the loop, which lands up
+to one code step above the trip, landed 4.51% above the target at fast and 5.43 and 6.79% above it
+at fast with the inductor's Q at 9 and 15. The figures below come from signoff sim runs of the
+threshold bench (sine and tank shape) in scratch copies of the tree at commit 54a7167, with added
+corners that change one setting of a locked corner at a time; the 20 mismatch samples ran at tt.
+
+| run | trip, sine | from tt |
+|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 1097.8 mV | |
+| res and cap low, else tt | 1128.6 mV | +2.8% |
+| res and cap high, else tt | 1088.4 mV | -0.9% |
+| 85 C, else tt | 1145.1 mV | +4.3% |
+| -40 C, else tt | 1054.4 mV | -4.0% |
+| 1.98 V, else tt | 1097.8 mV | 0.0% |
+| 1.62 V, else tt | 1098.1 mV | 0.0% |
+| ff, else tt | 1084.5 mV | -1.2% |
+| ss, else tt | 1110.3 mV | +1.1% |
+| slow | 1053.9 mV | -4.0% |
+| fast | 1159.3 mV | +5.6% |
+
+- **Temperature was the cause.** The kit models high-po with the generic poly body's coefficient
+  (+0.514e-3/K), so the threshold resistor's drop rises about 3% from 27 to 85 C and falls 3.4% to
+  -40 C, about three quarters of the trip's move. The rest is the rectifier's conduction drop, which
+  grows with temperature. No resistor of the kit has a negative coefficient that ngspice keeps
+  (res_xhigh_po loses its coefficient there), and a difference of two high-po drops keeps the same
+  coefficient.
+- **Fix: the replica at a higher current density.** A replica device at m times a rectifier's
+  current sits about n Vt ln m higher in Vgs, a term that grows with temperature and lowers the trip
+  as the resistor raises it. Tried in scratch copies, trips at tt, slow and fast (sine):
+  - four copies at twice the current, each with the rectifier's 47 kohm: 1058.5, 1023.2 and 1107.4
+    mV (-3.3 and +4.6% from tt); the replica's own resistor drop doubled too and the threshold
+    resistor had to grow with it, which kept most of the coefficient;
+  - two copies at four times the current, each with a quarter of the rectifier's resistor, so only
+    the Vgs term differs: 998.0, 980.0 and 1020.9 mV (-1.8 and +2.3%);
+  - one copy at eight times the current: the trip fell below the bench's steps at slow;
+  - the two-copy replica with the threshold resistor at 32.4 um (10.6 kohm, 0.53 V): 1089.1, 1071.2
+    and 1111.4 mV for the sine and 1081.2, 1070.9 and 1104.0 mV for the tank's shape, -1.0, -2.6
+    and +1.0% from the target. That is the detector now. The trip sits half a code step below the
+    target at tt, because the loop lands up to one step above it.
+- **Mismatch.** With two replica copies the 20 samples at tt trip between 1023.9 and 1144.9 mV
+  (sine), 3.6% one sigma against 2.9% with eight, and the worst sample lies 7.19% from the target
+  (sample 19, 1020.9 mV with the tank's shape), inside the 10% of threshold_mismatch.
+- **Reference pin.** The larger drop raises the iref pin to 1.193, 1.296 and 1.088 V at tt, slow and
+  fast (operating point of the detection block alone), 0.32 V below vdd at slow against 0.43 V
+  before. The comparator's reference, vthr, rests at 0.22 V at slow.
+- **Tank load, second and third attempts.** Rectifier and replica at l = 0.15 um cut the load to
+  2.59 fF a side at tt and 2.87 fF at slow (.ac of the detection block alone, differential drive),
+  inside the 3 fF, but the 20 samples spread to 971.8 to 1183.8 mV with one sample tripping below the
+  bench's steps, so threshold_mismatch failed and the change was dropped. Two 1 x 1 um MIMs in series
+  for each coupling, their middle node held by 47 kohm, gave 2.93 fF at tt and 3.54 fF at slow,
+  because the middle node's own load takes back most of the gain, and was dropped. After three
+  recorded attempts the load stays listed with its best figure, 3.01 fF at tt and 3.54 fF at slow at
+  rest.
+
 ## Calibration bench cost
 
 The calibration bench ran at a 5 ps step limit for about 1760 s of CPU at tt on a busy machine. With
