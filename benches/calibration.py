@@ -88,7 +88,9 @@ def main():
                       "enable", control, trim=logic_lines(supply, vvp))
     macro.run(workdir, "calibration", text)
     trimmed = calibration.trimmed_codes(sys.argv[2]) if sys.argv[1:2] == ["--trimmed"] else {}
-    report(measure.read_wrdata(workdir / "calibration"), supply, trimmed.get(os.environ["SIGNOFF_CORNER"]))
+    reference = calibration.reference_code(trimmed, os.environ["SIGNOFF_CORNER"],
+                                           macro.corner_parameter("calibrated_code", None))
+    report(measure.read_wrdata(workdir / "calibration"), supply, reference)
 
 
 def report(data, supply, trimmed=None):

@@ -171,3 +171,13 @@ def trimmed_codes(text):
             raise ValueError(f"code {code} of {corner} is outside the tail")
         codes[corner.strip()] = int(code)
     return codes
+
+
+def reference_code(trimmed, corner, calibrated=None):
+    """The code a calibration at this corner is held to: the corner's own calibrated_code where it
+    gives one (make qspread), else make trimmed's code for the corner, else None."""
+    if calibrated is not None:
+        if calibrated != int(calibrated) or not 0 <= calibrated < 2**CODE_BITS:
+            raise ValueError(f"calibrated_code {calibrated:g} is not a code of the tail")
+        return int(calibrated)
+    return trimmed.get(corner)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sultank.calibration import (analyse, detector_levels, falling_edges, level_at, level_at_end, loop_trip,
-                                rising_edges, strobes, trimmed_codes)
+                                reference_code, rising_edges, strobes, trimmed_codes)
 
 SUPPLY = 1.8
 CLOCK = 31.25e-9
@@ -304,3 +304,16 @@ def test_trimmed_codes_read_each_corner():
 def test_trimmed_codes_refuse_a_bad_list(text):
     with pytest.raises(ValueError):
         trimmed_codes(text)
+
+
+def test_reference_code_takes_the_corner_code_first():
+    assert reference_code({"tt": 8}, "tt") == 8
+    assert reference_code({"tt": 8}, "tt_q9") is None
+    assert reference_code({"tt": 8}, "tt_q9", 19.0) == 19
+    assert reference_code({"tt": 8}, "tt", 7.0) == 7
+
+
+@pytest.mark.parametrize("code", [2.5, -1.0, 32.0])
+def test_reference_code_refuses_a_code_outside_the_tail(code):
+    with pytest.raises(ValueError):
+        reference_code({}, "tt", code)

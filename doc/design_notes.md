@@ -540,6 +540,14 @@ every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of 
   5.4% above the target there (sine), and one code step is about 2% of the target, so the landing
   adds up to one step above the trip. Re-centring the threshold over the corners is the next attempt
   if a calibrated-code run needs the margin.
+- **With the two-copy replica** (Threshold over the corners), signoff sim runs of the calibration
+  bench at each corner on the tree committed as b53ebe4 landed on codes 8, 16 and 7 at tt, slow and
+  fast, at 1103.6, 1089.3 and 1122.2 mV (0.32, 0.98 and 2.02% from the target), with the core at
+  1.437, 1.704 and 1.418 mA. The loop's trip lay between 1078.3 and 1102.0 mV at tt, 1068.8 and
+  1083.1 mV at slow and 1090.9 and 1120.9 mV at fast, and the threshold bench's trips (1089.1 and
+  1081.2, 1071.2 and 1070.9, 1111.4 and 1104.0 mV, sine and shape) lie inside each bracket. vthr
+  moved by 0.06 mV at most. The codes that make trimmed and the calibration_code row use are now 8,
+  16 and 7.
 - **Current with en low not understood.** The main bench's disabled current rose from 76.7 uA at tt
   (CI run on commit 9f4aaff) to 131.8 uA (commit 48d5288), with 86.3 and 97.2 uA at slow and fast.
   The detector accounts for 14.2 uA of it (operating point with en low, 147.5 against 133.4 uA with
@@ -578,9 +586,40 @@ done high and low and error low after 10 clocks, and vthr moved by 0.01 mV at mo
 
 ## Inductor Q spread
 
-make qspread ran the calibration bench at every corner with the inductor's series resistance set for
-a Q of 9 (5.03 ohm) and of 15 (3.02 ohm) at 2.4 GHz, the 3 nH kept, on the tree committed as
-5f5ea77 (inductor_r in the corner). The Q of 12 rows
+make qspread runs the calibration bench at every corner with the inductor's series resistance set
+for a Q of 9 (5.03 ohm) and of 15 (3.02 ohm) at 2.4 GHz, the 3 nH kept (inductor_r in the corner).
+
+**Second run, two-copy replica.** make qspread on the tree committed as b53ebe4 (the detector of
+Threshold over the corners). The Q of 12 rows are the signoff sim runs of the calibration bench on
+the same tree (Loop against the threshold bench). Every run ended with done high and low and error
+low, and vthr moved by 0.07 mV at most.
+
+| corner | Q | code | tank differential peak | from 1.1 V | core current | loop's trip between |
+|---|---|---|---|---|---|---|
+| tt | 9 | 19 | 1099.2 mV | 0.07% | 1.928 mA | 1080.3 and 1098.9 mV |
+| tt | 12 | 8 | 1103.6 mV | 0.32% | 1.437 mA | 1078.3 and 1102.0 mV |
+| tt | 15 | 2 | 1108.4 mV | 0.76% | 1.160 mA | 1077.9 and 1107.4 mV |
+| slow | 9 | 31 | 1076.8 mV | 2.11% | 2.285 mA | 1064.0 and 1076.6 mV |
+| slow | 12 | 16 | 1089.3 mV | 0.98% | 1.704 mA | 1068.8 and 1083.1 mV |
+| slow | 15 | 8 | 1094.7 mV | 0.48% | 1.368 mA | 1069.8 and 1082.3 mV |
+| fast | 9 | 17 | 1119.1 mV | 1.74% | 1.878 mA | 1096.9 and 1118.2 mV |
+| fast | 12 | 7 | 1122.2 mV | 2.02% | 1.418 mA | 1090.9 and 1120.9 mV |
+| fast | 15 | 1 | 1106.7 mV | 0.61% | 1.133 mA | 1070.5 and 1107.8 mV |
+
+- Every case lands within 5% of the target, so the fast misses of the first run (5.43% at a Q of 9
+  and 6.79% at 15) are mended by the second attempt.
+- **The range is used to both ends.** At slow with a Q of 9 the loop lands on code 31, the top, with
+  code 30 still below the target: a part with a Q much under 9 at the slow corner would end with low
+  high. At fast with a Q of 15 it lands on code 1 after 12 clocks, code 0 having read 1070.5 mV,
+  below the target, so one code is left below it; a part with a Q much over 15 at the fast corner
+  would end at code 0 above the target. The segment range covers the Q spread of 9 to 15 at every
+  corner with no code to spare at the top and one at the bottom.
+- make qspread exited non-zero in this run only because the calibration_code row, which compares a
+  landing with make trimmed's code, found no code for the Q corners and so no figure. Each Q corner
+  now carries the code it landed on here as calibrated_code, and the calibration bench holds a later
+  run to it, so the row judges make qspread as it judges CI. That was not run again this time.
+
+**First run, eight-copy replica.** make qspread on the tree committed as 5f5ea77; the Q of 12 rows
 are those of the CI run on commit 0e3ce9e. Every run ended with done high and low and error low
 after 10 clocks, and vthr moved by 0.04 mV at most.
 
@@ -641,11 +680,39 @@ The decks and command benches take the tail code from a corner's trim_code, and 
 20 where a corner gives none (signoff writes a corner's parameters again at the end of a deck, after
 its own default, and macro.deck does the same for the command benches). make trimmed runs
 trimmed/sultank_trimmed.toml, whose corners tt_trimmed, slow_trimmed and fast_trimmed carry the codes
-8, 15 and 8 that the calibration bench landed on in the CI run on commit 0e3ce9e. The calibration
+8, 16 and 7 that the calibration bench landed on with the two-copy replica (Loop against the
+threshold bench; 8, 15 and 8 in the CI run on commit 0e3ce9e before it). The calibration
 bench is told the same codes on its command line and prints its distance from them, which the
 calibration_code row holds to one step. A unit test checks that the two lists agree.
 
-make trimmed on the tree committed as 5f5ea77 met every binding row at all three calibrated
+**Second run, two-copy replica (codes 8, 16 and 7).** make trimmed on the tree committed as
+b53ebe4 met every binding row at all three calibrated corners: main swing 1121.7, 1185.7 and 1104.4
+mV at tt, slow and fast, supply current 2.361, 2.548 and 2.460 mA, headroom 205.5 mV at slow,
+startup 56.35 ns at slow and 85 C, coverage 6.5 MHz at fast, trim 10.3 MHz at tt, overlap 35.81%
+(fast, sample 18), settle 0.644 MHz and bank_switch_node 1.609 V at fast, bank_stress 20.4 mV at
+slow, model_agreement 0.06% and overlap over temperature 34.41% at slow. The phase-noise estimate is
+-118.1 and -118.7 dBc/Hz at tt and slow but -114.0 dBc/Hz at fast, where the code fell from 8 to 7:
+the model's tank amplitude is 1.101 V and the bias FM -114.7 dBc/Hz (Leeson's part -122.1). That
+misses the -115 dBc/Hz of phase_noise_stretch and of this work's goal, and meets the binding
+phase_noise row (-110). pushing_stretch read 48.79 MHz/V at slow.
+
+- **Phase noise at fast at the calibrated code, three attempts.** At code 7 the bias FM leads, and
+  its largest parts at 1 MHz are the mirror gate filter's 1.8 Mohm (53% of the FM noise) and the gm
+  cell's gn bias resistor (34%), from the model bench's .noise run.
+  1. A 1.07 pF MIM from mirror_gate to vss beside the gates' 1.1 pF (the filter's corner from 80 to
+     40 kHz): -114.5 dBc/Hz (model bench at fast_trimmed in a scratch copy of b53ebe4). The filter
+     resistor's part fell to 30%, and the gn resistor's led.
+  2. A 3.2 pF MIM there: -114.5 dBc/Hz again. The model's tank amplitude fell from 1.101 to 1.082
+     and 1.069 V over the two trials and its tail sensitivity rose from 154 to 176 and 193 MHz/V:
+     the larger capacitance holds the gate against the oscillation's Miller kick through the model's
+     20 ns window, so the model reads a less settled and lower current. Neither MIM went in.
+  3. Landing one code higher at fast, by a threshold about 1% higher: code 8 gave -115.1 dBc/Hz in
+     the first run below, but that placement is the one that missed 5% at fast in the Q spread
+     (5.43 and 6.79%), which the two-copy replica mended. Not run again.
+  The gn resistor lies in the drawn gm cell. The miss stays listed in signoff/pending with -114.0
+  dBc/Hz.
+
+**First run, eight-copy replica (codes 8, 15 and 8).** make trimmed on the tree committed as 5f5ea77 met every binding row at all three calibrated
 corners. The datasheet's Amplitude trim section has the table. Against the reset code the macro
 draws 0.26 to 0.69 mA less, the swing at the divider falls to 1121.9 mV at tt, and the margins that
 move most are coverage at fast (6.5 against 8.7 MHz) and the phase-noise estimate at fast (-115.1
