@@ -31,7 +31,7 @@ without the loop, and every row below is signed off at that code.
 
 ## Results
 
-Figures from a CI run of 23 December 2026 on commit a60d5bc (.ci/run in a fresh clone on eight
+Figures from a CI run of 23 December 2026 on commit b908d61 (.ci/run in a fresh clone on eight
 cores, with an empty HOME): `signoff run` on signoff/sultank.toml and on the three drawn cells'
 configurations, which each end SIGNOFF PASS (the pushing stretch row is missed and gates nothing).
 In sultank.toml the gm cell, the varactor and the bank are their extracted netlists (capacitance
@@ -43,17 +43,17 @@ at the code that the loop picks.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| main_typical, differential peak at the divider | at least 300 mV | 1332.4 mV | tt | extracted | met |
+| main_typical, differential peak at the divider | at least 300 mV | 1332.2 mV | tt | extracted | met |
 | main_every_corner | at least 300 mV | 1247.2 mV | slow | extracted | met |
-| supply_current | at most 3.4 mA | 3.015 mA | tt | extracted | met |
+| supply_current | at most 3.4 mA | 3.014 mA | tt | extracted | met |
 | headroom | at least 100 mV | 193 mV | slow | extracted | met |
-| startup, t90 after enable | at most 150 ns | 57.74 ns | slow, 85 C | extracted | met |
+| startup, t90 after enable | at most 150 ns | 57.71 ns | slow, 85 C | extracted | met |
 | kvco_min | at least 15 MHz/V | 24.78 MHz/V | fast | extracted | met |
 | kvco_max | at most 70 MHz/V | 58.53 MHz/V | slow | extracted | met |
 | trim, error after trim | at most 25 MHz | 7.10 MHz | fast | extracted | met |
 | coverage, over -40 to 85 C | at least 0 MHz | 8.6 MHz | fast | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | extracted, bands bench (.ac) | met |
-| phase_noise at 1 MHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | met |
+| phase_noise at 1 MHz | at most -110 dBc/Hz | -116.3 dBc/Hz | fast | model estimate | met |
 | model_agreement | at most 0.5% | 0.057% | slow | model against extracted | met |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
@@ -62,18 +62,18 @@ at the code that the loop picks.
 | flow_setup_fast, 5% derate | at least 0 ns | 17.10 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
 | flow_hold_slow, 5% derate | at least 0 ns | 0.5259 ns | ss, 100 C, 1.60 V Liberty | OpenSTA on the routed logic (flow bench) | met |
 | flow_hold_fast, 5% derate | at least 0 ns | 0.1962 ns | ff, -40 C, 1.95 V Liberty | OpenSTA on the routed logic (flow bench) | met |
-| phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | model estimate | stretch, met |
+| phase_noise_stretch | at most -115 dBc/Hz | -116.3 dBc/Hz | fast | model estimate | stretch, met |
 | pushing_stretch | at most 15 MHz/V | 46.14 MHz/V | slow | extracted | stretch, missed after three attempts |
 | startup_hold (own row) | at least 90% | 99.3% | slow | extracted | met |
-| calibration_amplitude (own row) | within 5% of 1.1 V | 4.51% | fast | transistors with logic in Icarus | met |
+| calibration_amplitude (own row) | within 5% of 1.1 V | 2.02% | fast | transistors with logic in Icarus | met |
 | calibration_status (own row) | done, low and error low | met | every corner | transistors with logic in Icarus | met |
 | calibration_clocks (own row) | at most 12 | 10 | every corner | transistors with logic in Icarus | met |
-| calibration_detector_settled (own row) | vthr within 1 mV | 0.04 mV | slow | transistors with logic in Icarus | met |
-| threshold (own row), sine and tank shape | within 10% | 5.39% | fast, sine | schematic detector and comparator | met |
-| threshold_mismatch (own row), 20 samples | within 10% | 5.12% | tt, sample 17, shape | schematic detector and comparator | met |
-| settle (own row) | at most 2 MHz | 0.517 MHz | fast | extracted | met |
+| calibration_detector_settled (own row) | vthr within 1 mV | 0.06 mV | slow | transistors with logic in Icarus | met |
+| threshold (own row), sine and tank shape | within 10% | 2.65% | slow, shape | schematic detector and comparator | met |
+| threshold_mismatch (own row), 20 samples | within 10% | 7.19% | tt, sample 19, shape | schematic detector and comparator | met |
+| settle (own row) | at most 2 MHz | 0.508 MHz | fast | extracted | met |
 | bank_stress (own row) | at least 0 mV | 16.4 mV | slow | extracted | met |
-| bank_switch_node (own row) | at most 1.95 V | 1.682 V | fast | extracted | met |
+| bank_switch_node (own row) | at most 1.95 V | 1.685 V | fast | extracted | met |
 | overlap_over_temperature (own row), nominal | at least 30% | 34.38% | slow | model | met |
 | calibration_code (own row) | within 1 code of make trimmed's | 0 | every corner | transistors with logic in Icarus | met |
 
@@ -82,12 +82,11 @@ amplitude read below the target and the lowest read at or above it) beside the t
 
 | corner | code | tank differential peak | core current | clocks | loop's trip between | threshold bench, sine and shape |
 |---|---|---|---|---|---|---|
-| tt | 8 | 1103.7 mV | 1.437 mA | 10 | 1078.4 and 1102.1 mV | 1097.8 and 1095.4 mV |
-| slow | 15 | 1067.9 mV | 1.660 mA | 10 | 1049.7 and 1068.9 mV | 1053.9 and 1053.7 mV |
-| fast | 8 | 1149.6 mV | 1.465 mA | 10 | 1121.1 and 1147.6 mV | 1159.3 and 1151.7 mV |
+| tt | 8 | 1103.6 mV | 1.437 mA | 10 | 1078.3 and 1102.0 mV | 1089.1 and 1081.2 mV |
+| slow | 16 | 1089.3 mV | 1.704 mA | 10 | 1068.8 and 1083.1 mV | 1071.2 and 1070.9 mV |
+| fast | 7 | 1122.2 mV | 1.418 mA | 10 | 1090.9 and 1120.9 mV | 1111.4 and 1104.0 mV |
 
-At tt and slow the threshold bench's trip lies inside the loop's bracket, and at fast it lies 0.4
-to 1.0% above its upper end, so the two agree within 3% at every corner.
+At every corner the threshold bench's trips lie inside the loop's bracket, so the two agree within 3%.
 
 The paragraph below and the sections that follow it hold figures of the CI run on commit 9f4aaff,
 before the loop, unless they name another run.
@@ -96,8 +95,8 @@ At tt the macro runs band 8 at 2.391 GHz 170 to 200 ns after enable. The trim pi
 (2.4433 GHz after trim), band 2 at slow (2.4392 GHz) and band 11 at fast (2.4464 GHz). Much of the
 supply pushing at slow comes from the varactor ladder, whose top tap needs about 1.4 V and so has
 only 0.2 V of headroom at 1.62 V. The three attempts at it, and what was not measured, are in the
-design notes. As a stretch row it gates nothing, and it stays printed in signoff/pending, which
-holds no other row. doc/datasheet.md gives every row with its margin, the band table and the curves.
+design notes. As a stretch row it gates nothing, and it stays printed in signoff/pending with the
+other misses and the parts not built yet. doc/datasheet.md gives every row with its margin, the band table and the curves.
 
 ## Amplitude trim
 
@@ -115,8 +114,11 @@ one tank node and its source from the other through equal 1 x 1 um MIMs, so its 
 difference of the two and the tank's common mode cancels, and the two half-wave peaks are averaged
 into vdet. The whole reference current passes a high-po resistor between the iref pin and the tail's
 diode, and that drop (50 uA times R, with no mirror in it) sets the threshold between the replica
-and the rectifier. The detector has no enable and stays biased while en is low, so it is settled
-long before the first strobe.
+and the rectifier. The replica's two devices run at four times a rectifier's current, so their
+extra Vgs grows with temperature and offsets the resistor's temperature coefficient; the trip spreads
+from 2.6% below the target at slow to 1.0% above it at fast (threshold bench, sine), against 4.2%
+below and 5.4% above with the earlier eight-copy replica. The detector has no enable and stays
+biased while en is low, so it is settled long before the first strobe.
 
 The calibration bench runs the whole macro on transistors with rtl/amp_trim.sv compiled by iverilog
 and run in Icarus through d_cosim, from enable, with start raised with en. It prints the code, the
@@ -130,11 +132,13 @@ calmismatch runs the calibration bench at tt under 10 mismatch samples of the wh
 CI, and the design notes keep its results.
 
 Every row is signed off at the reset code 20. make trimmed runs every bench that reads the tail code
-at the codes that the calibration lands on (8, 15 and 8 at tt, slow and fast), and every binding row
-held there, with the phase-noise estimate at -115.1 dBc/Hz at fast. make qspread runs the
-calibration with the inductor's Q at 9 and 15. At fast the loop then lands 5.43% and 6.79% above
-the target, outside the 5% of calibration_amplitude, and both cases are open in signoff/pending. The
-datasheet's Amplitude trim section and the design notes hold both runs.
+at the codes that the calibration lands on (8, 16 and 7 at tt, slow and fast), and every binding row
+held there on commit b53ebe4. The phase-noise estimate was -118.1 and -118.7 dBc/Hz at tt and slow
+but -114.0 dBc/Hz at fast, which meets the binding -110 and misses the -115 of phase_noise_stretch,
+after three recorded attempts (signoff/pending). make qspread runs the calibration with the
+inductor's Q at 9 and 15: every case landed within 2.11% of the target with done high and low and
+error low, at codes from 1 to 31. The datasheet's Amplitude trim section and the design notes hold
+both runs.
 
 ## Model
 

@@ -5,7 +5,7 @@ current-reuse cross-connected pair drives a 3 nH tank, a 4-bit MIM bank selects 
 three inversion-mode varactor slices tune within a band, and the production trim picks the band from
 two tester readings. An amplitude-trim loop sets the tail current with a 5-bit code.
 
-Every figure here comes from the CI run of 22 December 2026 on commit 0e3ce9e (.ci/run in a fresh
+Every figure here comes from the CI run of 23 December 2026 on commit b908d61 (.ci/run in a fresh
 clone on eight cores), unless another run is named. In that run the gm cell, the varactor and the
 bank are their extracted netlists (capacitance only), and the tail and bias block, the buffer, the
 peak detector and the comparator are schematic with estimated wire loads. A row marked extracted ran
@@ -31,22 +31,22 @@ The margin is the distance from the worst figure to the limit, positive when met
 
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| main_typical, differential peak at the divider input | at least 300 mV | 1332.5 mV | tt | 1032.5 mV | extracted | met |
-| main_every_corner | at least 300 mV | 1247.3 mV | slow | 947.3 mV | extracted | met |
-| supply_current | at most 3.4 mA | 3.016 mA | tt | 0.384 mA | extracted | met |
+| main_typical, differential peak at the divider input | at least 300 mV | 1332.2 mV | tt | 1032.2 mV | extracted | met |
+| main_every_corner | at least 300 mV | 1247.2 mV | slow | 947.2 mV | extracted | met |
+| supply_current | at most 3.4 mA | 3.014 mA | tt | 0.386 mA | extracted | met |
 | headroom | at least 100 mV | 193.0 mV | slow | 93.0 mV | extracted | met |
-| startup, amplitude at 90% after enable | at most 150 ns | 57.75 ns | slow, 85 C | 92.25 ns | extracted | met |
+| startup, amplitude at 90% after enable | at most 150 ns | 57.71 ns | slow, 85 C | 92.29 ns | extracted | met |
 | kvco_min, band holding 2.44 GHz | at least 15 MHz/V | 24.78 MHz/V | fast | 9.78 MHz/V | extracted | met |
 | kvco_max, band holding 2.44 GHz | at most 70 MHz/V | 58.53 MHz/V | slow | 11.47 MHz/V | extracted | met |
 | trim, error after trim at 0.9 V | at most 25 MHz | 7.10 MHz | fast | 17.90 MHz | extracted | met |
-| coverage of 2.36 to 2.52 GHz, -40 to 85 C | at least 0 MHz | 8.7 MHz | fast, at -40 C | 8.7 MHz | model | met |
+| coverage of 2.36 to 2.52 GHz, -40 to 85 C | at least 0 MHz | 8.6 MHz | fast, at -40 C | 8.6 MHz | model | met |
 | overlap, 20 mismatch samples | at least 30% | 39% | tt, sample 18 | 9 points | extracted, bands bench (.ac) | met |
-| phase_noise at 1 MHz from 2.44 GHz | at most -110 dBc/Hz | -116.4 dBc/Hz | fast | 6.4 dB | model estimate | met |
-| model_agreement | at most 0.5% | 0.058% | slow | 0.442 points | model against extracted | met |
+| phase_noise at 1 MHz from 2.44 GHz | at most -110 dBc/Hz | -116.3 dBc/Hz | fast | 6.3 dB | model estimate | met |
+| model_agreement | at most 0.5% | 0.057% | slow | 0.443 points | model against extracted | met |
 | logic_bench, failed checks | at most 0 | 0 | | | logic in Icarus | met |
 | logic_reset, unknown outputs after reset | at most 0 | 0 | | | logic in Icarus | met |
-| five flow rows | | | | | stock OpenROAD flow | see Amplitude trim |
-| phase_noise_stretch | at most -115 dBc/Hz | -116.4 dBc/Hz | fast | 1.4 dB | model estimate | stretch, met |
+| five flow rows | | | | | stock OpenROAD flow | met, see Amplitude trim |
+| phase_noise_stretch | at most -115 dBc/Hz | -116.3 dBc/Hz | fast | 1.3 dB | model estimate | stretch, met |
 | pushing_stretch at 2.44 GHz | at most 15 MHz/V | 46.14 MHz/V | slow | -31.14 MHz/V | extracted | stretch, missed |
 
 The project adds rows of its own for what the reviews of the plan found:
@@ -54,19 +54,20 @@ The project adds rows of its own for what the reviews of the plan found:
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
 | startup_hold, least amplitude from 150 ns after enable | at least 90% | 99.3% | slow | 9.3 points | extracted | met |
-| settle, 170 to 200 ns after enable | at most 2 MHz | 0.517 MHz | fast | 1.483 MHz | extracted | met |
+| settle, 170 to 200 ns after enable | at most 2 MHz | 0.508 MHz | fast | 1.492 MHz | extracted | met |
 | bank_stress, vdd plus 50 mV less the largest bank device voltage | at least 0 mV | 16.4 mV | slow | 16.4 mV | extracted | met |
-| bank_switch_node | at most 1.95 V | 1.683 V | fast | 0.267 V | extracted | met |
-| overlap_over_temperature, nominal, -40 to 85 C | at least 30% | 34.32% | slow | 4.32 points | model | met |
-| calibration_amplitude, tank peak after a calibration | within 5% of 1.1 V | 4.51% | fast | 0.49 points | transistors, logic in Icarus | met |
+| bank_switch_node | at most 1.95 V | 1.685 V | fast | 0.265 V | extracted | met |
+| overlap_over_temperature, nominal, -40 to 85 C | at least 30% | 34.38% | slow | 4.38 points | model | met |
+| calibration_amplitude, tank peak after a calibration | within 5% of 1.1 V | 2.02% | fast | 2.98 points | transistors, logic in Icarus | met |
 | calibration_status, done high with low and error low | 0 faults | 0 | every corner | | transistors, logic in Icarus | met |
 | calibration_clocks | at most 12 | 10 | every corner | 2 | transistors, logic in Icarus | met |
-| calibration_detector_settled, vthr from the first strobe to the end | at most 1 mV | 0.04 mV | slow | 0.96 mV | transistors, logic in Icarus | met |
-| threshold, trip for a sine and for the tank's shape | within 10% of 1.1 V | 5.39% | fast, sine | 4.61 points | schematic detector and comparator | met |
-| threshold_mismatch, 20 samples | within 10% of 1.1 V | 5.12% | tt, sample 17 | 4.88 points | schematic detector and comparator | met |
+| calibration_detector_settled, vthr from the first strobe to the end | at most 1 mV | 0.06 mV | slow | 0.94 mV | transistors, logic in Icarus | met |
+| calibration_code, distance from make trimmed's code | at most 1 | 0 | every corner | 1 | transistors, logic in Icarus | met |
+| threshold, trip for a sine and for the tank's shape | within 10% of 1.1 V | 2.65% | slow, shape | 7.35 points | schematic detector and comparator | met |
+| threshold_mismatch, 20 samples | within 10% of 1.1 V | 7.19% | tt, sample 19, shape | 2.81 points | schematic detector and comparator | met |
 
 Each drawn cell also holds main_every_corner on its own, with the other blocks schematic: the gm
-cell 1266.9 mV, the varactor 1260.5 mV and the bank 1248.8 mV, each at slow.
+cell 1266.8 mV, the varactor 1260.4 mV and the bank 1248.1 mV, each at slow.
 
 pushing_stretch is missed at slow after three recorded attempts (design notes, Varactor). At tt it
 is 16.71 MHz/V and at fast 6.19 MHz/V.
@@ -99,7 +100,7 @@ the core. amp_trim is placed and routed apart by the stock OpenROAD flow (238 ce
 | en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs |
 | band3 to band0 | input | 1.8 V CMOS | band code, 0 is the highest band |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
-| iref | input | 50 uA into the macro | reference current, the pin sits at 1.0 to 1.2 V |
+| iref | input | 50 uA into the macro | reference current, the pin sits at 1.09 to 1.30 V, 0.32 V below vdd at slow |
 | out_p, out_n | output | | buffered tank signal for the divider |
 | atrim4 to atrim0 | input | 1.8 V CMOS | tail code from amp_trim, 22 plus the code in mirror fingers of 50 uA, 20 after reset |
 | cal | input | 1.8 V CMOS | high while amp_trim changes the code, closes the mirror gate filter's bypass |
@@ -117,23 +118,23 @@ comparator included. The en-low column is the main bench's current before enable
 
 | corner | core | buffer | bias | total | en low |
 |---|---|---|---|---|---|
-| tt | 1.959 mA | 0.803 mA | 0.254 mA | 3.016 mA | 133.6 uA |
-| slow | 1.858 mA | 0.671 mA | 0.219 mA | 2.747 mA | 86.3 uA |
-| fast | 2.007 mA | 0.924 mA | 0.281 mA | 3.212 mA | 97.2 uA |
+| tt | 1.958 mA | 0.802 mA | 0.254 mA | 3.014 mA | 135.4 uA |
+| slow | 1.857 mA | 0.670 mA | 0.218 mA | 2.746 mA | 88.2 uA |
+| fast | 2.005 mA | 0.924 mA | 0.281 mA | 3.210 mA | 97.2 uA |
 
 With en low the varactor ladder, its followers and filters, the pfet bias, voff and the peak
 detector stay on, so that the macro starts at its operating levels. The design notes record an
 en-low current at tt that is larger than the detector's share and whose cause has not been found.
-At the calibrated codes the core draws 1.44, 1.66 and 1.47 mA at tt, slow and fast (Amplitude trim).
+At the calibrated codes the core draws 1.44, 1.70 and 1.42 mA at tt, slow and fast (Amplitude trim).
 
 ## Start-up and settling
 
-The amplitude reaches 90% of its final value 36.7 to 57.8 ns after en rises (startup bench, band 8,
+The amplitude reaches 90% of its final value 36.7 to 57.7 ns after en rises (startup bench, band 8,
 0.9 V, six runs), and from 150 ns after enable it stays above 99.3% of its final value. A one-shot
 of 85 to 165 ns (about 120 ns at tt) shorts the bias filters and holds voff stiff while the tank
 drops from near vdd to its operating level. The bank's bits turn on when the one-shot ends. Until
 then the macro runs in band 0, and when they turn on the frequency steps to the selected band and
-the amplitude dips for a few ns. The frequency 170 to 200 ns after enable lies within 0.517 MHz of a
+the amplitude dips for a few ns. The frequency 170 to 200 ns after enable lies within 0.508 MHz of a
 settled part (settle row), so the PLL can start to lock 170 ns after enable.
 
 ![start-up envelope](figures/startup.png)
@@ -145,27 +146,27 @@ model. The table was written by doc/figures/tables.py from the model bench's out
 
 | band | tt centre (GHz) | tt fine range (MHz) | slow centre (GHz) | slow fine range (MHz) | fast centre (GHz) | fast fine range (MHz) |
 |---|---|---|---|---|---|---|
-| 0 | 2.6220 | 52.6 | 2.5060 | 57.1 | 2.7375 | 49.0 |
-| 1 | 2.5898 | 50.8 | 2.4726 | 54.9 | 2.7067 | 47.4 |
-| 2 | 2.5587 | 49.1 | 2.4405 | 52.9 | 2.6769 | 45.9 |
-| 3 | 2.5287 | 47.4 | 2.4096 | 51.0 | 2.6481 | 44.5 |
-| 4 | 2.4998 | 45.9 | 2.3799 | 49.2 | 2.6202 | 43.1 |
-| 5 | 2.4718 | 44.4 | 2.3512 | 47.5 | 2.5931 | 41.9 |
-| 6 | 2.4447 | 43.1 | 2.3235 | 45.9 | 2.5669 | 40.7 |
-| 7 | 2.4185 | 41.8 | 2.2968 | 44.4 | 2.5414 | 39.5 |
-| 8 | 2.3931 | 40.5 | 2.2710 | 42.9 | 2.5166 | 38.4 |
-| 9 | 2.3685 | 39.3 | 2.2460 | 41.6 | 2.4926 | 37.4 |
-| 10 | 2.3447 | 38.2 | 2.2218 | 40.3 | 2.4693 | 36.4 |
-| 11 | 2.3215 | 37.2 | 2.1984 | 39.1 | 2.4466 | 35.4 |
-| 12 | 2.2991 | 36.2 | 2.1758 | 38.0 | 2.4246 | 34.5 |
-| 13 | 2.2773 | 35.2 | 2.1538 | 36.9 | 2.4031 | 33.7 |
-| 14 | 2.2561 | 34.3 | 2.1325 | 35.8 | 2.3822 | 32.8 |
-| 15 | 2.2354 | 33.4 | 2.1118 | 34.8 | 2.3618 | 32.0 |
+| 0 | 2.6223 | 52.7 | 2.5061 | 57.2 | 2.7378 | 49.1 |
+| 1 | 2.5900 | 50.9 | 2.4727 | 55.0 | 2.7070 | 47.5 |
+| 2 | 2.5589 | 49.1 | 2.4405 | 52.9 | 2.6771 | 46.0 |
+| 3 | 2.5289 | 47.5 | 2.4096 | 51.0 | 2.6483 | 44.6 |
+| 4 | 2.5000 | 46.0 | 2.3799 | 49.2 | 2.6204 | 43.2 |
+| 5 | 2.4720 | 44.5 | 2.3512 | 47.5 | 2.5933 | 41.9 |
+| 6 | 2.4449 | 43.1 | 2.3235 | 45.9 | 2.5671 | 40.7 |
+| 7 | 2.4187 | 41.8 | 2.2968 | 44.4 | 2.5416 | 39.6 |
+| 8 | 2.3932 | 40.6 | 2.2709 | 43.0 | 2.5168 | 38.5 |
+| 9 | 2.3686 | 39.4 | 2.2460 | 41.6 | 2.4928 | 37.4 |
+| 10 | 2.3448 | 38.3 | 2.2218 | 40.4 | 2.4694 | 36.4 |
+| 11 | 2.3216 | 37.2 | 2.1984 | 39.1 | 2.4467 | 35.5 |
+| 12 | 2.2992 | 36.2 | 2.1758 | 38.0 | 2.4247 | 34.6 |
+| 13 | 2.2773 | 35.2 | 2.1538 | 36.9 | 2.4032 | 33.7 |
+| 14 | 2.2561 | 34.3 | 2.1325 | 35.9 | 2.3822 | 32.8 |
+| 15 | 2.2355 | 33.4 | 2.1118 | 34.9 | 2.3618 | 32.0 |
 
 At tt the main bench's transient gives 2.3928 GHz at band 8 and 0.9 V, against 2.3931 GHz from the
-model. The model agrees with the transistors within 0.058% at every agreement point. Coverage is
-tightest at the top of band 0 at slow and 85 C (9.3 MHz) and at the bottom of band 15 at fast and
--40 C (8.7 MHz).
+model. The model agrees with the transistors within 0.057% at every agreement point. Coverage is
+tightest at the top of band 0 at slow and 85 C (9.4 MHz) and at the bottom of band 15 at fast and
+-40 C (8.6 MHz).
 
 ![tuning curves](figures/tuning.png)
 
@@ -179,9 +180,9 @@ cyclostationary noise).
 
 | corner | band | estimate at 1 MHz | Leeson part | bias FM part | F | Q | Rp | tank amplitude (peak) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6 | -117.0 dBc/Hz | -124.2 dBc/Hz | -117.9 dBc/Hz | 7.35 | 11.57 | 532 ohm | 1.375 V |
-| slow | 2 | -118.7 dBc/Hz | -124.7 dBc/Hz | -120.0 dBc/Hz | 7.23 | 11.66 | 536 ohm | 1.267 V |
-| fast | 11 | -116.4 dBc/Hz | -123.5 dBc/Hz | -117.3 dBc/Hz | 7.46 | 11.46 | 527 ohm | 1.399 V |
+| tt | 6 | -117.0 dBc/Hz | -124.2 dBc/Hz | -118.0 dBc/Hz | 7.35 | 11.57 | 532 ohm | 1.373 V |
+| slow | 2 | -118.6 dBc/Hz | -124.7 dBc/Hz | -119.8 dBc/Hz | 7.23 | 11.66 | 536 ohm | 1.265 V |
+| fast | 11 | -116.3 dBc/Hz | -123.5 dBc/Hz | -117.3 dBc/Hz | 7.46 | 11.46 | 527 ohm | 1.397 V |
 
 Below 1 MHz the estimate rises by 30 to 35 dB a decade as the offset falls, because the bias
 filters' corners lie near 80 kHz and below them the bias devices' flicker noise reaches the tank as
@@ -197,9 +198,9 @@ tuning bench then runs the trimmed part at the corner's own supply and temperatu
 
 | corner | reading band 3 | reading band 12 | code | predicted | at the corner | error |
 |---|---|---|---|---|---|---|
-| tt | 2.52905 GHz | 2.29933 GHz | 6 | 2.44500 GHz | 2.44555 GHz | 5.55 MHz |
-| slow | 2.41610 GHz | 2.18154 GHz | 2 | 2.44710 GHz | 2.44232 GHz | 2.32 MHz |
-| fast | 2.65177 GHz | 2.42751 GHz | 11 | 2.44965 GHz | 2.44710 GHz | 7.10 MHz |
+| tt | 2.52926 GHz | 2.29940 GHz | 6 | 2.44516 GHz | 2.44555 GHz | 5.55 MHz |
+| slow | 2.41623 GHz | 2.18157 GHz | 2 | 2.44725 GHz | 2.44233 GHz | 2.33 MHz |
+| fast | 2.65210 GHz | 2.42763 GHz | 11 | 2.44979 GHz | 2.44710 GHz | 7.10 MHz |
 
 For one part, `python3 -m sultank.trim 3:FREQ_HZ 12:FREQ_HZ` prints the code and the predicted
 frequency. For a lot, `python3 -m sultank.trim --batch readings.csv --out codes.csv` reads the
@@ -246,69 +247,77 @@ band 8 and 0.9 V. At tt:
 
 | corner | code | tank differential peak | from 1.1 V | core current | clocks | phase noise at 1 MHz at the code |
 |---|---|---|---|---|---|---|
-| tt | 8 | 1103.7 mV | 0.33% | 1.437 mA | 10 | -118.1 dBc/Hz |
-| slow | 15 | 1067.9 mV | 2.92% | 1.660 mA | 10 | -118.7 dBc/Hz |
-| fast | 8 | 1149.6 mV | 4.51% | 1.465 mA | 10 | -115.1 dBc/Hz |
+| tt | 8 | 1103.6 mV | 0.32% | 1.437 mA | 10 | -118.1 dBc/Hz |
+| slow | 16 | 1089.3 mV | 0.98% | 1.704 mA | 10 | -118.7 dBc/Hz |
+| fast | 7 | 1122.2 mV | 2.02% | 1.418 mA | 10 | -114.0 dBc/Hz |
 
-The phase-noise column is the model bench at the calibrated code (make trimmed, named below).
+The phase-noise column is the model bench at the calibrated code (make trimmed, named below). The
+threshold bench trips at 1089.1, 1071.2 and 1111.4 mV for a sine at tt, slow and fast (1081.2,
+1070.9 and 1104.0 mV for the tank's own shape), inside the loop's own bracket at each corner, and
+at 1020.9 to 1144.9 mV over its 20 mismatch samples at tt. The loop lands up to one code step, about
+2% of the target, above its trip.
 
 ### Rows at the calibrated codes
 
 make trimmed ran every bench that reads the tail code (main, op, startup, tuning, bands, settle,
-pushing and model) at each corner with the code that the calibration lands on there (8, 15 and 8 at
-tt, slow and fast), on the tree committed as 5f5ea77, with the overlap's 20 mismatch
-samples at each calibrated corner. The calibration, threshold and logic benches do not read the code
-and were not run again. Every row is met at the calibrated codes, and the phase-noise estimate stays
-at or below -115 dBc/Hz.
+pushing and model) at each corner with the code that the calibration lands on there (8, 16 and 7 at
+tt, slow and fast), on the tree committed as b53ebe4, with the overlap's 20 mismatch samples at each
+calibrated corner. The calibration, threshold and logic benches do not read the code and were not
+run again. Every binding row is met at the calibrated codes. The phase-noise estimate at fast,
+-114.0 dBc/Hz, misses the -115 dBc/Hz of phase_noise_stretch.
 
 | row | limit | worst at the reset code (CI) | worst at the calibrated codes | where |
 |---|---|---|---|---|
-| main_every_corner | at least 300 mV | 1247.3 mV | 1121.9 mV | tt |
-| supply_current | at most 3.4 mA | 3.016 mA | 2.523 mA | fast |
-| headroom | at least 100 mV | 193.0 mV | 208.9 mV | slow |
-| startup | at most 150 ns | 57.75 ns | 56.11 ns | slow, 85 C |
-| startup_hold | at least 90% | 99.3% | 99.4% | several |
-| kvco_min | at least 15 MHz/V | 24.78 MHz/V | 24.54 MHz/V | fast |
-| kvco_max | at most 70 MHz/V | 58.53 MHz/V | 59.28 MHz/V | slow |
-| trim | at most 25 MHz | 7.10 MHz | 10.43 MHz | fast |
-| coverage | at least 0 MHz | 8.7 MHz | 6.5 MHz | fast |
-| overlap, 20 samples | at least 30% | 39% | 35.83% | fast, sample 18 |
-| phase_noise | at most -110 dBc/Hz | -116.4 dBc/Hz | -115.1 dBc/Hz | fast |
-| model_agreement | at most 0.5% | 0.058% | 0.059% | slow |
-| settle | at most 2 MHz | 0.517 MHz | 0.645 MHz | fast |
-| bank_stress | at least 0 mV | 16.4 mV | 21.5 mV | slow |
-| bank_switch_node | at most 1.95 V | 1.683 V | 1.621 V | fast |
-| overlap_over_temperature | at least 30% | 34.32% | 34.4% | slow |
-| pushing_stretch | at most 15 MHz/V | 46.14 MHz/V | 50.15 MHz/V | slow, stretch, missed |
+| main_every_corner | at least 300 mV | 1247.2 mV | 1104.4 mV | fast |
+| supply_current | at most 3.4 mA | 3.014 mA | 2.548 mA | slow |
+| headroom | at least 100 mV | 193.0 mV | 205.5 mV | slow |
+| startup | at most 150 ns | 57.71 ns | 56.35 ns | slow, 85 C |
+| startup_hold | at least 90% | 99.3% | 99.4% | slow and fast |
+| kvco_min | at least 15 MHz/V | 24.78 MHz/V | 24.56 MHz/V | fast |
+| kvco_max | at most 70 MHz/V | 58.53 MHz/V | 59.46 MHz/V | slow |
+| trim | at most 25 MHz | 7.10 MHz | 10.3 MHz | tt |
+| coverage | at least 0 MHz | 8.6 MHz | 6.5 MHz | fast |
+| overlap, 20 samples | at least 30% | 39% | 35.81% | fast, sample 18 |
+| phase_noise | at most -110 dBc/Hz | -116.3 dBc/Hz | -114.0 dBc/Hz | fast |
+| model_agreement | at most 0.5% | 0.057% | 0.06% | slow |
+| settle | at most 2 MHz | 0.508 MHz | 0.644 MHz | fast |
+| bank_stress | at least 0 mV | 16.4 mV | 20.4 mV | slow |
+| bank_switch_node | at most 1.95 V | 1.685 V | 1.609 V | fast |
+| overlap_over_temperature | at least 30% | 34.38% | 34.41% | slow |
+| phase_noise_stretch | at most -115 dBc/Hz | -116.3 dBc/Hz | -114.0 dBc/Hz | fast, stretch, missed |
+| pushing_stretch | at most 15 MHz/V | 46.14 MHz/V | 48.79 MHz/V | slow, stretch, missed |
 
-The lower current costs phase noise at fast (-115.1 against -116.4 dBc/Hz), where the tank's
-peak falls from 1.399 to 1.130 V and both Leeson's part and the bias FM rise by 1.3 dB, and
-coverage at fast (6.5 against 8.7 MHz). At tt the estimate improves to -118.1 dBc/Hz. The calibration bench
-holds its code within one step of these codes at every corner (calibration_code).
+The lower current costs phase noise at fast: at code 7 the model's tank amplitude is 1.101 V
+against 1.397 V at the reset code, and the bias FM rises to -114.7 dBc/Hz. At code 8, where the
+earlier detector landed, make trimmed gave -115.1 dBc/Hz, but that detector missed 5% at fast in
+the Q spread. Two capacitors on the mirror gate (1.07 and 3.2 pF) each gave -114.5 dBc/Hz and did
+not go in; the design notes have the three attempts, and the miss is listed in signoff/pending. At
+tt and slow the estimate is -118.1 and -118.7 dBc/Hz. The calibration bench in CI holds its code
+within one step of these codes at every corner (calibration_code).
 
 ### Inductor Q spread
 
 make qspread ran the calibration bench at every corner with the inductor's Q at 9 and 15 (its series
-resistance changed, its 3 nH kept), on the tree committed as 5f5ea77. The Q of 12 is the CI run on
-commit 0e3ce9e. Every run ended with done high and low and
-error low after 10 clocks.
+resistance changed, its 3 nH kept), on the tree committed as b53ebe4. The Q of 12 is the calibration
+table above. Every run ended with done high and low and error low.
 
 | corner | Q 9: code, peak, current | Q 12: code, peak, current | Q 15: code, peak, current |
 |---|---|---|---|
-| tt | 19, 1099.5 mV (0.05%), 1.929 mA | 8, 1103.7 mV (0.33%), 1.437 mA | 2, 1108.5 mV (0.77%), 1.160 mA |
-| slow | 30, 1064.5 mV (3.23%), 2.251 mA | 15, 1067.9 mV (2.92%), 1.660 mA | 7, 1068.3 mV (2.88%), 1.324 mA |
-| fast | 19, 1159.7 mV (5.43%), 1.970 mA | 8, 1149.6 mV (4.51%), 1.465 mA | 3, 1174.7 mV (6.79%), 1.229 mA |
+| tt | 19, 1099.2 mV (0.07%), 1.928 mA | 8, 1103.6 mV (0.32%), 1.437 mA | 2, 1108.4 mV (0.76%), 1.160 mA |
+| slow | 31, 1076.8 mV (2.11%), 2.285 mA | 16, 1089.3 mV (0.98%), 1.704 mA | 8, 1094.7 mV (0.48%), 1.368 mA |
+| fast | 17, 1119.1 mV (1.74%), 1.878 mA | 7, 1122.2 mV (2.02%), 1.418 mA | 1, 1106.7 mV (0.61%), 1.133 mA |
 
-At fast the loop lands 5.43% and 6.79% above the target at a Q of 9 and 15, outside the 5% of
-calibration_amplitude. Both are listed as open. At slow with a Q of 9 the loop lands one code below
-the top of the range.
+Every case lands within 5% of the target. The range is used to its top at slow with a Q of 9 (code
+30 read below the target) and to one code from its bottom at fast with a Q of 15 (code 0 read
+below it), so a part whose Q lies well outside 9 to 15 at those corners would end with low high or
+above the target at code 0.
 
 ### Logic
 
 amp_trim goes through the stock OpenROAD flow for sky130hd (flow/), and OpenSTA then times the routed
 result with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, each with a 5%
 derate early and late and the flow's nominal parasitics. The figures come from the flow bench in the
-CI run on commit a60d5bc.
+CI run on commit b908d61.
 
 | figure | value | limit |
 |---|---|---|

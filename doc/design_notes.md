@@ -557,6 +557,33 @@ every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of 
 
 ## Calibration under mismatch
 
+**Second run, two-copy replica.** make calmismatch on the tree committed as b53ebe4 (the detector of
+Threshold over the corners). Every run ended with done high and low and error low, and vthr moved by
+0.02 mV.
+
+| run | code | tank differential peak | from 1.1 V | loop's trip between |
+|---|---|---|---|---|
+| nominal | 8 | 1103.6 mV | 0.32% | 1078.3 and 1102.0 mV |
+| sample 1 | 7 | 1091.3 mV | 0.79% | 1063.3 and 1090.6 mV |
+| sample 2 | 10 | 1159.5 mV | 5.40% | 1134.1 and 1157.8 mV |
+| sample 3 | 8 | 1097.9 mV | 0.19% | 1075.7 and 1097.5 mV |
+| sample 4 | 7 | 1114.9 mV | 1.36% | 1087.7 and 1114.3 mV |
+| sample 5 | 8 | 1081.5 mV | 1.68% | 1059.3 and 1080.2 mV |
+| sample 6 | 8 | 1146.6 mV | 4.24% | 1121.5 and 1146.2 mV |
+| sample 7 | 10 | 1125.7 mV | 2.34% | 1101.9 and 1124.0 mV |
+| sample 8 | 7 | 1089.9 mV | 0.92% | 1063.3 and 1090.1 mV |
+| sample 9 | 8 | 1103.8 mV | 0.35% | 1078.4 and 1102.9 mV |
+| sample 10 | 10 | 1123.4 mV | 2.13% | 1099.4 and 1122.0 mV |
+
+- **Sample 2 misses 5%.** It lands 5.40% above the target, the only one of ten outside, as in the
+  first run (sample 1 at 5.13% there, 0.79% here). The threshold now spreads 3.6% one sigma over 20
+  samples (Threshold over the corners), against 2.9% with eight replica copies, and the loop still
+  adds up to one code step above the trip, so a part whose threshold sits high lands past 5%. The
+  landings lie between 1081.5 and 1159.5 mV, against 1090.0 to 1156.4 mV in the first run. The miss
+  stays listed in signoff/pending after this second attempt.
+
+**First run, eight-copy replica.**
+
 make calmismatch ran the calibration bench at tt under 10 mismatch samples of the whole macro on
 commit 48d5288 (its tree before the as_printed line, which changes no figure). Every run ended with
 done high and low and error low after 10 clocks, and vthr moved by 0.01 mV at most.
