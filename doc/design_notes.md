@@ -524,6 +524,9 @@ ran its three corners for 17 minutes. CI now runs two simulations a bench (SULTA
 and the four configurations at once. The CI run on commit a60d5bc, with the model at 15 ps and the
 flow bench (about 290 s on one core) added, printed 1801 s of wall time and 10,589 s of CPU. The
 budget is missed by 6% after three recorded rounds (25,799, 11,877 and 10,589 s) and stays open.
+With the two-copy replica and no change to any bench, the CI run on commit a2d48f2, alone on the
+machine, printed 1778 s of wall time and 10,222 s of CPU, 2% over the budget; the run on b908d61
+printed 2191 s and 11,343 s with make calmismatch's three simulations running beside it.
 The calibration bench at 8 ps over 740 ns and the model bench, which runs six times with its planted
 fault, take more than half of it.
 
