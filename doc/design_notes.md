@@ -366,7 +366,7 @@ varactor and bank).
 - **Threshold corners.** The trip moves from -4.2% at slow to +5.4% at fast (sine). The high-po
   corner (+10% at slow with its temperature coefficient) and the 1 x 1 um MIM corner (+31%, which
   raises the coupling) pull against each other, and the rectifier's conduction drop grows with
-  temperature.
+  temperature. Threshold over the corners below finds temperature the cause and mends it.
 - **Current with en high.** Detector and comparator draw 26.6, 26.6 and 27.5 uA at tt, slow and fast
   with a strobe every clock (threshold bench), against 30 uA.
 - **Threshold bench cost.** The bench steps the amplitude once a clock, 2.4% a step in a coarse pass
