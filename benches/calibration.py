@@ -93,7 +93,7 @@ def main():
     report(measure.read_wrdata(workdir / "calibration"), supply, reference)
 
 
-def report(data, supply, trimmed=None):
+def report(data, supply, reference=None):
     result = calibration.analyse(data, supply, CLOCK_S)
     found = calibration.strobes(data, supply, STROBE_WINDOW_S)
     levels = calibration.detector_levels(data, found[0]["time"], result["settled_s"], STROBE_WINDOW_S)
@@ -120,8 +120,8 @@ def report(data, supply, trimmed=None):
     print(f"amplitude_mv = {result['amplitude'] * 1e3:.1f}")
     print(f"amplitude_error_pct = {abs(result['amplitude'] / TARGET_V - 1) * 100:.2f}")
     print(f"core_ma = {result['core'] * 1e3:.3f}")
-    if trimmed is not None:
-        print(f"code_from_trimmed = {abs(result['code'] - trimmed)}")
+    if reference is not None:
+        print(f"code_from_trimmed = {abs(result['code'] - reference)}")
     if below is not None:
         print(f"loop_below_mv = {below * 1e3:.1f}")
     if above is not None:
