@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS = signoff/sultank.toml signoff/gm_cell.toml signoff/varactor.toml signoff/bank.toml
 CROSSINGS = ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low tt_cold tt_hot slow_hot fast_cold
 
-.PHONY: all main test unit layout figures signoff crossings calmismatch qspread trimmed clean FORCE
+.PHONY: all main test unit layout figures signoff crossings calmismatch qspread trimmed enable clean FORCE
 
 all: main
 
@@ -97,6 +97,34 @@ trimmed:
 	$(SIGNOFF) sim trimmed/sultank_trimmed.toml $(TRIMMED_BENCHES) --corner $(TRIMMED_CORNERS) -j 8 \
 	  --out build/trimmed/runs > build/trimmed/sim.txt 2>&1 || status=1; \
 	grep '^row ' build/trimmed/sim.txt; \
+	exit $$status
+
+# The enable conditions, outside CI. The re-enable bench holds en low for each of REENABLE_LOW after an
+# on period at every corner, and for REENABLE_EDGE at the other end of the temperature range too (-40 and
+# 85 C), and reads the settled current with en low; the settle bench then compares the frequency after
+# enable with a part whose bias sits at its DC operating levels. One line a run in build/enable/runs.txt.
+REENABLE_LOW = 200n,225n,250n,275n,300n,325n,350n,400n,500n,600n,800n,1000n
+REENABLE_EDGE = 275n,300n,325n,350n,400n
+REENABLE_FIGURES = t_low_ns delay_at_rise_v oneshot_ns restart_t90_ns restart_hold_pct idd_restart_ma f_restart_offset_mhz restarted idd_low_start_ua idd_low_settled_ua
+
+enable: layout
+	rm -rf build/enable
+	mkdir -p build/enable
+	status=0; \
+	$(SIGNOFF) sim enable/sultank_enable.toml reenable --corner tt,slow,fast --at t_low=$(REENABLE_LOW) -j 8 \
+	  --out build/enable/corners > build/enable/corners.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim enable/sultank_enable.toml reenable --corner tt,slow,fast --at temp=-40,85 --at t_low=$(REENABLE_EDGE) -j 8 \
+	  --out build/enable/temperatures > build/enable/temperatures.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim enable/sultank_enable.toml settle_operating --corner tt,slow,fast -j 3 \
+	  --out build/enable/settle > build/enable/settle.txt 2>&1 || status=1; \
+	for run in build/enable/corners/spec/reenable/* build/enable/temperatures/spec/reenable/*; do \
+	  awk -v run=$$(basename $$run) -v wanted="$(REENABLE_FIGURES)" \
+	    'BEGIN { count = split(wanted, names); line = run } \
+	     $$2 == "=" { value[$$1] = $$3 } \
+	     END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
+	    $$run/post.log; \
+	done | sort -V | tee build/enable/runs.txt; \
+	grep '^settle_operating' build/enable/settle.txt; \
 	exit $$status
 
 FORCE:

@@ -85,7 +85,102 @@ def startup_bench():
     print(f"hold_pct = {held:.1f}")
 
 
-BENCHES = {"main": main_bench, "startup": startup_bench}
+# RE-ENABLE
+# The first on period starts from the operating point with en high, so its amplitude 150 to 200 ns in is
+# that of a settled part, and the restart is held to it: a restart to a lower amplitude is no restart.
+REFERENCE = (150e-9, 200e-9)
+STANDBY_SETTLED = (30e-9, 40e-9)
+STARTUP_LIMIT_S = 150e-9  # the start-up row's limit
+SUPPLY_LIMIT_A = 3.4e-3  # the supply_current row's limit
+
+
+def edges(time, en, level):
+    """Times at which en crosses level, falling and rising."""
+    above = en >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = time[index] + (level - en[index]) * (time[index + 1] - time[index]) / (en[index + 1] - en[index])
+    # above[index] is the level before each crossing, high before a fall
+    return times[above[index]], times[~above[index]]
+
+
+def reenable_bench():
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    # EN HELD LOW
+    standby = load("standby.dat")
+    if np.max(standby["v(en)"]) > supply / 2:
+        raise SystemExit("en rose in the run that holds it low")
+    print(f"idd_low_start_ua = {standby['idd'][0] * 1e6:.2f}")
+    print(f"idd_low_settled_ua = {measure.average(standby['time'], standby['idd'], *STANDBY_SETTLED) * 1e6:.2f}")
+
+    # RE-ENABLE
+    data = load("reenable.dat")
+    time = data["time"]
+    falls, rises = edges(time, data["v(en)"], supply / 2)
+    if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
+        raise SystemExit(f"expected one fall of en and one rise after it, found {len(falls)} and {len(rises)}")
+    fall, rise = falls[0], rises[0]
+    print(f"t_low_ns = {(rise - fall) * 1e9:.1f}")
+    differential = data["v(div_p)"] - data["v(div_n)"]
+    reference = measure.peak_amplitude(time, differential, *REFERENCE)
+    print(f"reference_mv = {reference * 1e3:.1f}")
+    print(f"delay_at_rise_v = {np.interp(rise, time, data['v(xdut.xtail.delay)']):.3f}")
+
+    # One-shot after the second rise: how long fast stays above half the supply
+    after = time >= rise
+    fast_high = after & (data["v(xdut.xtail.fast)"] >= supply / 2)
+    width = float(np.trapezoid(fast_high[after].astype(float), time[after]))
+    print(f"oneshot_ns = {width * 1e9:.1f}")
+    print(f"mirror_gate_on_v = {np.interp(fall, time, data['v(xdut.xtail.mirror_gate)']):.3f}")
+    print(f"mirror_gate_restart_v = {np.interp(rise + HOLD_AFTER_S, time, data['v(xdut.xtail.mirror_gate)']):.3f}")
+    # Supply current and frequency 170 to 200 ns after each start, as in the main bench: the operating
+    # point at zero, where the bias sits at its DC levels, and the second rise
+    on_window = OSCILLATING
+    restart_window = tuple(rise + offset for offset in OSCILLATING)
+    restart_current = measure.average(time, data["idd"], *restart_window)
+    print(f"idd_on_ma = {measure.average(time, data['idd'], *on_window) * 1e3:.3f}")
+    print(f"idd_restart_ma = {restart_current * 1e3:.3f}")
+    on_frequency = measure.trapezoidal_frequency(measure.frequency_hz(time, differential, *on_window), MAIN_STEP_S)
+    print(f"f_on_ghz = {on_frequency / 1e9:.5f}")
+    try:
+        restart_frequency = measure.frequency_hz(time, differential, *restart_window)
+    except ValueError as error:
+        print(f"no oscillation 170 to 200 ns after the second rise: {error}")
+    else:
+        restart_frequency = measure.trapezoidal_frequency(restart_frequency, MAIN_STEP_S)
+        print(f"f_restart_offset_mhz = {(restart_frequency - on_frequency) / 1e6:.3f}")
+
+    # Start-up figures after the second rise, against the first on period's amplitude
+    centres, envelope = measure.envelope(time, differential, rise, np.inf)
+    reached = np.nonzero(envelope >= 0.9 * reference)[0]
+    held_from = centres >= rise + HOLD_AFTER_S
+    hold = 100 * envelope[held_from].min() / reference if np.any(held_from) else 0.0
+    print(f"restart_hold_pct = {hold:.1f}")
+    final = envelope[centres >= rise + 220e-9]
+    if len(final) == 0:
+        print("no whole cycle from 220 ns after the second rise on")
+    print(f"restart_final_pct = {100 * final.mean() / reference if len(final) else 0.0:.1f}")
+    if len(reached) == 0:
+        print("the amplitude did not reach 90% of the first on period's after the second rise")
+        restarted = False
+    else:
+        first = reached[0]
+        t90 = centres[first] - rise
+        if first > 0:
+            before, later = envelope[first - 1], envelope[first]
+            fraction = (0.9 * reference - before) / (later - before)
+            t90 = centres[first - 1] + fraction * (centres[first] - centres[first - 1]) - rise
+        print(f"restart_t90_ns = {t90 * 1e9:.2f}")
+        restarted = t90 <= STARTUP_LIMIT_S and hold >= 90
+    if restart_current > SUPPLY_LIMIT_A:
+        print("the supply current 170 to 200 ns after the second rise is above the supply_current row's limit")
+        restarted = False
+    # 1 when the amplitude reaches 90% within 150 ns of the second rise and stays above 90% from then on,
+    # and the supply current 170 to 200 ns after it is within the supply_current row's limit
+    print(f"restarted = {int(restarted)}")
+
+
+BENCHES = {"main": main_bench, "startup": startup_bench, "reenable": reenable_bench}
 
 if __name__ == "__main__":
     BENCHES[sys.argv[1]]()

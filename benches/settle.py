@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -14,10 +15,18 @@ AFTER_ENABLE = (170e-9, 200e-9)
 # Both runs of a band take the same step, and each frequency is corrected for it (macro.STEP_PS)
 STEP_PS = macro.COARSE_STEP_PS
 # Time of the start in each run: the enable edge, or the operating point at zero
-STARTS = {"enable": macro.ENABLE_S, "settled": 0.0}
+STARTS = {"enable": macro.ENABLE_S, "settled": 0.0, "kick": 0.0}
+# The settle row's reference run starts from an operating point found with the one-shot's delay node
+# held low, so the one-shot fires at its start as after enable ("settled"). "kick" starts from the
+# operating point with en high, the bias at its DC levels and no one-shot, as a part that has run for
+# a long time (make enable, outside CI).
+REFERENCES = ("settled", "kick")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="frequency 170 to 200 ns after enable against a reference run")
+    parser.add_argument("--reference", choices=REFERENCES, default="settled")
+    reference = parser.parse_args().reference
     workdir = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
@@ -31,15 +40,15 @@ def main():
         )
         return found
 
-    runs = [(code, start) for code in BANDS for start in STARTS]
+    runs = [(code, start) for code in BANDS for start in ("enable", reference)]
     found = dict(zip(runs, macro.side_by_side([lambda run=run: frequency(*run) for run in runs])))
     errors = []
     for code in BANDS:
         enabled = found[code, "enable"]
-        settled = found[code, "settled"]
+        settled = found[code, reference]
         error = (enabled - settled) / 1e6
         print(f"band{code}_enabled_ghz = {enabled / 1e9:.5f}")
-        print(f"band{code}_settled_ghz = {settled / 1e9:.5f}")
+        print(f"band{code}_{reference}_ghz = {settled / 1e9:.5f}")
         print(f"band{code}_error_mhz = {error:.3f}")
         errors.append(abs(error))
     print(f"f_error_mhz = {max(errors):.3f}")
