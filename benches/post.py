@@ -41,7 +41,9 @@ def main_bench():
         swing = measure.peak_amplitude(time, differential, *window)
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"idd_ma = {measure.average(time, data['idd'], *window) * 1e3:.3f}")
-    # en is still low before the edge, so this is the disabled current, the reference's 50 uA included
+    # The current before the enable edge, the reference's 50 uA included. The operating point with en low
+    # leaves the comparator's output latch at its metastable balance at tt and slow, so this window is not
+    # the settled en-low current, which the re-enable bench reads (make enable)
     print(f"idd_disabled_ua = {measure.average(time, data['idd'], *DISABLED) * 1e6:.2f}")
 
     # SUPPLY CURRENT BY BLOCK

@@ -163,3 +163,8 @@ run of 22 December 2026 on commit 9f4aaff.
      - high
      - A CPU budget of 10,000 s for a full CI, printed by .ci/run. The threshold bench steps its amplitude once a clock in a coarse and a fine pass at a 20 ps step, and the calibration bench runs at an 8 ps step with KLU, each checked against a 5 ps run. The other shortened benches are named in the README.
      - .ci/run prints its wall and CPU time, and the README keeps each bench's time
+   * - E1
+     - After a long on period, 275 ns of en low at slow left the one-shot unfired and the core off.
+     - high
+     - The documents give 300 ns as the least en-low time, and en low through power-up.
+     - ``make enable``, outside CI

@@ -211,24 +211,27 @@ extraction and holds the main swing with that cell extracted and the other block
 | pin | direction | range | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | core, buffer and bias |
-| en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs |
+| en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs. Hold low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. After a high period, keep low for at least 300 ns before it rises again |
 | band3 to band0 | input | 1.8 V CMOS | band code, 0 is the highest band |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
-| iref | input | 50 uA into the macro | reference current, the pin sits at about 1.0 to 1.2 V |
+| iref | input | 50 uA into the macro | reference current, the pin sits at 1.09 to 1.30 V, 0.32 V below vdd at slow |
 | out_p, out_n | output | | buffered tank signal for the divider |
 | atrim4 to atrim0 | input | 1.8 V CMOS | tail code from amp_trim, 22 plus the code in mirror fingers of 50 uA, 20 after reset |
 | cal | input | 1.8 V CMOS | high while amp_trim changes the code, closes the mirror gate filter's bypass |
 | det_clk | input | 1.8 V CMOS | comparator strobe from amp_trim |
 | det_out | output | 1.8 V CMOS | high while the tank amplitude is below the target, valid one clock after det_clk rises |
 
-The varactor ladder, its followers and filters, the pfet bias, voff and the amplitude detector
-stay on with en low, so that the macro starts at its operating levels. The detector's share is
-14.2 uA at tt (operating point of the whole macro with en low, 147.5 uA against 133.4 uA with the
-first detector, in one deck). The main bench reads 131.8, 86.3 and 97.2 uA with en low at tt, slow
-and fast in the CI run on commit 48d5288 (idd_disabled_ua, the reference's 50 uA included), against
-76.7 uA at tt on commit 9f4aaff. That rise is larger than the detector's share, and its cause has
-not been found yet: the operating point of the same deck at tt gives 147.5 uA, so the en-low
-state that the transient starts from is not yet understood.
+The varactor ladder, its followers and filters, the pfet bias, voff and the amplitude detector stay
+on with en low, so that the macro starts at its operating levels. With en low the macro draws 90.8,
+86.3 and 97.2 uA at tt, slow and fast, the reference's 50 uA included (re-enable bench, make enable
+on the tree committed as 1586cc9, the current 30 to 40 ns after the start of a run with en held
+low). The detector takes 14.2 uA of it at tt (design notes, Differential detector). At tt and slow,
+and at fast and -40 C, the operating point with en low leaves the comparator's output latch at its
+metastable balance (q and qb both at 0.91 V at tt), which draws crossbar current until the latch
+falls to one side, within 2 ns at tt and 10 to 20 ns at slow. That operating point is no steady
+state, so the en-low figure is read once the current has settled, and the main bench's
+idd_disabled_ua (0.2 to 1.8 ns after its start, 135.4 uA at tt in the CI run on commit b908d61) is
+not the en-low current. det_out has no defined level until the first strobe.
 
 ## Enable and settling
 
@@ -238,8 +241,31 @@ stiff divider. The bank's bits turn on when the one-shot ends, after the tank ha
 vdd to its operating level, so the on units' switch nodes never go below ground. Until then the
 macro runs in band 0. When the bits turn on, 87 to 166 ns after enable by the startup runs, the
 frequency steps to the selected band and the amplitude dips below 90% of its final value for at most
-3.5 ns (to 733 mV from 1264 mV at slow and -40 C). At slow the dip comes after 150 ns. The frequency
-170 to 200 ns after enable lies within 2 MHz of a settled part at bands 0 and 8 (the settle row).
+3.5 ns (to 733 mV from 1264 mV at slow and -40 C). At slow the dip comes after 150 ns.
+
+The frequency 170 to 200 ns after enable lies within 2 MHz of a run started at its operating point
+with the one-shot fired at the same time, at bands 0 and 8 (the settle row). The one-shot leaves the
+varactor biases away from their DC levels, and they recover through their 1.4 Mohm and 1.6 pF
+filters (about 2.2 us). Against a part whose bias sits at its DC operating levels the frequency at
+that time is 5.03 MHz low at slow in band 0, 2.03 MHz at tt and 0.07 MHz at fast (settle bench with
+--reference kick, make enable on the tree committed as 1586cc9), so against such a part the settle
+row's 2 MHz is missed at slow and tt.
+
+After a high period, en must stay low for at least 300 ns before it rises again. en low pulls the
+mirror gate to 0 V at once, but the one-shot's delay node falls only through its 186 kohm. After a
+shorter low period the one-shot does not fire, or fires too short. With en low for 275 ns after an
+on period at slow and -40 C it did not fire, and 170 to 200 ns after en rose the macro drew 0.44 mA
+against 2.75 mA and did not oscillate. With 250 ns at tt it fired for 30 ns, and the supply current
+stood at 3.57 mA, above the supply_current row's 3.4 mA. Every run with 300 ns low or more reached 90%
+of the amplitude before en fell within 36.0 to 55.1 ns and held it, with the supply current inside
+that row: tt, slow and fast at 300 to 1000 ns
+at the corner's own temperature and at 300 to 400 ns at -40 and 85 C (re-enable bench, make enable
+on the tree committed as 1586cc9).
+
+Hold en low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. The one-shot is timed
+from en alone, so with en high while the supply ramps for longer than the one-shot, it can fire and
+end before the supply and the reference current are up, and the start-up time is not held then. A
+supply ramp was not run on the project's benches; the condition follows from the one-shot's timing.
 
 ## Trim
 
@@ -282,6 +308,7 @@ make -j4 crossings   # the crossings of the specification's ranges, outside CI
 make calmismatch     # the calibration bench at tt under 10 mismatch samples, outside CI
 make trimmed         # every bench that reads the tail code, at the codes the loop picks, outside CI
 make qspread         # the calibration bench with the inductor's Q at 9 and 15, outside CI
+make enable          # the least en-low time, the en-low current and the settle bench against a part at its operating point, outside CI
 flow/run.sh build/flow   # amp_trim through the stock OpenROAD flow and OpenSTA at slow and fast
 make figures RUN="..."   # the datasheet's plots from build/signoff/sultank, outside CI
 ```
@@ -306,6 +333,7 @@ pending list in `signoff/pending`, which CI prints.
 | crossings/ | the configuration of the crossings that make crossings runs |
 | calmismatch/ | the configuration that make calmismatch runs |
 | trimmed/, qspread/ | the configurations that make trimmed and make qspread run |
+| enable/ | the configuration that make enable runs |
 | flow/ | amp_trim's configuration and constraints for the stock OpenROAD flow, and its run script |
 | doc/ | datasheet, design review and design notes, and in doc/figures the datasheet's plots with the scripts that made them |
 

@@ -54,7 +54,7 @@ The project adds rows of its own for what the reviews of the plan found:
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
 | startup_hold, least amplitude from 150 ns after enable | at least 90% | 99.3% | slow | 9.3 points | extracted | met |
-| settle, 170 to 200 ns after enable | at most 2 MHz | 0.508 MHz | fast | 1.492 MHz | extracted | met |
+| settle, 170 to 200 ns after enable, against a run with the one-shot fired at its start | at most 2 MHz | 0.508 MHz | fast | 1.492 MHz | extracted | met |
 | bank_stress, vdd plus 50 mV less the largest bank device voltage | at least 0 mV | 16.4 mV | slow | 16.4 mV | extracted | met |
 | bank_switch_node | at most 1.95 V | 1.685 V | fast | 0.265 V | extracted | met |
 | overlap_over_temperature, nominal, -40 to 85 C | at least 30% | 34.38% | slow | 4.38 points | model | met |
@@ -97,7 +97,7 @@ the core. amp_trim is placed and routed apart by the stock OpenROAD flow (238 ce
 | pin | direction | range | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | core, buffer and bias |
-| en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs |
+| en | input | 1.8 V CMOS | high runs the oscillator, low turns off the core, the buffer and their bias legs. Hold low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. After a high period, keep low for at least 300 ns before it rises again (Start-up and settling) |
 | band3 to band0 | input | 1.8 V CMOS | band code, 0 is the highest band |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency falls as vtune rises |
 | iref | input | 50 uA into the macro | reference current, the pin sits at 1.09 to 1.30 V, 0.32 V below vdd at slow |
@@ -114,17 +114,23 @@ amp_trim's own pins are in the Amplitude trim section.
 Average current from vdd 170 to 200 ns after enable at band 8, 0.9 V and the reset code (main
 bench). The core's current is the tail mirror's drain current, the buffer's is that of its two
 common-source stages, and the bias takes the rest, the reference's 50 uA, the peak detector and the
-comparator included. The en-low column is the main bench's current before enable.
+comparator included. The en-low column is the current 30 to 40 ns after the start of a run with en
+held low (re-enable bench, make enable on the tree committed as 1586cc9), the reference's 50 uA
+included.
 
 | corner | core | buffer | bias | total | en low |
 |---|---|---|---|---|---|
-| tt | 1.958 mA | 0.802 mA | 0.254 mA | 3.014 mA | 135.4 uA |
-| slow | 1.857 mA | 0.670 mA | 0.218 mA | 2.746 mA | 88.2 uA |
+| tt | 1.958 mA | 0.802 mA | 0.254 mA | 3.014 mA | 90.8 uA |
+| slow | 1.857 mA | 0.670 mA | 0.218 mA | 2.746 mA | 86.3 uA |
 | fast | 2.005 mA | 0.924 mA | 0.281 mA | 3.210 mA | 97.2 uA |
 
 With en low the varactor ladder, its followers and filters, the pfet bias, voff and the peak
-detector stay on, so that the macro starts at its operating levels. The design notes record an
-en-low current at tt that is larger than the detector's share and whose cause has not been found.
+detector stay on, so that the macro starts at its operating levels. At tt and slow, and at fast and
+-40 C, the operating point with en low is no steady state: the comparator's output latch sits at its
+metastable balance (q and qb both at 0.91 V at tt) and draws crossbar current until it falls to one
+side, within 2 ns at tt and 10 to 20 ns at slow, so the en-low figure is read once the current has
+settled. Over -40 to 85 C the settled figure lies between 86.3 and 97.2 uA at the three corners
+(same run).
 At the calibrated codes the core draws 1.44, 1.70 and 1.42 mA at tt, slow and fast (Amplitude trim).
 
 ## Start-up and settling
@@ -134,8 +140,28 @@ The amplitude reaches 90% of its final value 36.7 to 57.7 ns after en rises (sta
 of 85 to 165 ns (about 120 ns at tt) shorts the bias filters and holds voff stiff while the tank
 drops from near vdd to its operating level. The bank's bits turn on when the one-shot ends. Until
 then the macro runs in band 0, and when they turn on the frequency steps to the selected band and
-the amplitude dips for a few ns. The frequency 170 to 200 ns after enable lies within 0.508 MHz of a
-settled part (settle row), so the PLL can start to lock 170 ns after enable.
+the amplitude dips for a few ns.
+
+The frequency 170 to 200 ns after enable lies within 0.508 MHz of a run started at its operating
+point with the one-shot fired at the same time (settle row). The one-shot leaves the varactor biases
+away from their DC levels, and they recover through their 1.4 Mohm and 1.6 pF filters (about 2.2
+us), so against a part whose bias sits at its DC operating levels the settle row's 2 MHz is missed
+at slow and tt: 5.03 MHz low in band 0 and 2.51 MHz in band 8 at slow, 2.03 MHz at tt and 0.07 MHz
+at fast (settle bench with --reference kick, make enable on the tree committed as 1586cc9).
+
+After a high period, en must stay low for at least 300 ns before it rises again. After a shorter low
+period the one-shot's delay node has not fallen far enough, so the one-shot does not fire or fires
+too short, while the mirror gate was pulled to 0 V when en fell. With 275 ns low at slow and -40 C
+the oscillator was seen not to restart (0.44 mA 170 to 200 ns after en rose), and with 250 ns at tt
+the one-shot fired for 30 ns and the supply current stood at 3.57 mA, above the supply_current row.
+With 300 ns low or more every run reached 90% of the amplitude before en fell within 36.0 to 55.1 ns
+and held it, with the supply current inside that row, at tt, slow and fast at -40, 85 C and the
+corner's own temperature (re-enable bench, make enable on the tree committed as 1586cc9).
+
+Hold en low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. The one-shot is timed
+from en alone, so with en high while the supply ramps for longer than the one-shot, it can fire and
+end before the supply and the reference current are up, and the start-up time is not held then. No
+supply ramp was run; the condition follows from the one-shot's timing.
 
 ![start-up envelope](figures/startup.png)
 
@@ -343,5 +369,7 @@ CI run on commit b908d61.
 - The model bench at the crossings of make crossings, except the slow_hot and fast_cold cases in the
   design notes (Model), which were run once to check the temperature term.
 - Any periodic noise analysis, which ngspice does not have. The phase noise is the estimate above.
+- A supply ramp from 0 V with en high, and the re-enable bench under mismatch or at the crossings of
+  the specification's ranges.
 - A layout of the tail and bias block, of the buffer, of the detector and comparator and of a top
   cell that joins the drawn cells, and any extraction of resistance or inductance.

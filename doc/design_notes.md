@@ -283,6 +283,41 @@ We took the estimate from this floorplan of the core, with the inductor above it
   1.707 V). These are signoff sim runs of startup, settle and main on the extracted cells, made
   while the tail was designed. settle at slow was not run then, and the CI run has it.
 
+## Enable conditions
+
+Runs of make enable on the tree committed as 1586cc9. The re-enable bench starts from the operating
+point with en high, so the one-shot's delay node sits at vdd as after a long on period, lets the tank
+build up for 200 ns, holds en low for t_low and raises it again. It holds the restart to the
+amplitude of the first on period 150 to 200 ns in, and to the supply_current row 170 to 200 ns after
+the second rise. The settle bench with --reference kick compares the frequency after enable with a
+run from the operating point with en high, where the bias sits at its DC levels.
+
+- **No restart after a short en-low time.** en low pulls mirror_gate to 0 V through xgateoff at
+  once, but the delay node falls only through the 186 kohm into 1.15 pF (about 0.21 us at tt). With
+  en low for 275 ns at slow and -40 C the node stood at 0.578 V at the rise, above the delay
+  inverter's threshold, the one-shot did not fire, and the mirror gate recharged through its 1.8
+  Mohm: 0.44 mA 170 to 200 ns after the rise, no oscillation. At tt 200 ns failed the same way
+  (0.731 V); 225 ns fired for 17 ns and passed, and 250 ns fired for 30 ns and left mirror_gate at
+  0.668 V against 0.652 V, so the supply current stood at 3.574 mA, above the row's 3.4 mA. At fast
+  200 ns gave 3.774 mA. From 300 ns on every run passed at tt, slow and fast at the corner's own
+  temperature (300 to 1000 ns, t90 40.0 to 50.6 ns) and at -40 and 85 C (300 to 400 ns, t90 36.0 to
+  55.1 ns). The frequency 170 to 200 ns after such a restart lay 0.32 to 3.18 MHz below the first on
+  period's, much as after a first enable (band 8 below). Fix: the documents give 300 ns as the least
+  en-low time after a high period. A switch that discharges the delay node while en is low would
+  remove the condition; it was not built.
+- **Supply ramp with en high.** The one-shot is timed from en alone, through the same delay node, so
+  with en tied to vdd or rising with it through a ramp longer than the one-shot, the one-shot can
+  end before the supply and the reference current are up, and the bias filters then charge through
+  their megaohm resistors. No supply ramp was run on the project's benches. Fix: the documents ask
+  for en low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA.
+- **Settle row against a part at its operating point.** The settle row's reference run starts from
+  an operating point found with the delay node held low, so it fires the same one-shot at its start
+  and carries the same offset. Against a run whose bias sits at its DC levels, the frequency 170 to
+  200 ns after enable is 5.032 MHz low at slow in band 0 (2.507 MHz in band 8), 2.025 MHz at tt
+  (1.042 in band 8) and 0.066 MHz at fast (band 8). The varactor biases recover through their 1.4 Mohm and
+  1.6 pF filters over microseconds. Fix: the row and its bench stay as they are, and its description
+  and the documents now say what it compares.
+
 ## Amplitude trim
 
 - **Gate-switched segments starve the mirror.** The first segmented tail switched each segment's
@@ -551,12 +586,17 @@ every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of 
   1081.2, 1071.2 and 1070.9, 1111.4 and 1104.0 mV, sine and shape) lie inside each bracket. vthr
   moved by 0.06 mV at most. The codes that make trimmed and the calibration_code row use are now 8,
   16 and 7.
-- **Current with en low not understood.** The main bench's disabled current rose from 76.7 uA at tt
-  (CI run on commit 9f4aaff) to 131.8 uA (commit 48d5288), with 86.3 and 97.2 uA at slow and fast.
-  The detector accounts for 14.2 uA of it (operating point with en low, 147.5 against 133.4 uA with
-  the first detector in one deck). The operating point of that deck and the main bench's first 2 ns
-  disagree for both detectors, so the en-low state that the transient starts from is not unique. The
-  cause has not been found, and the en-low current is not yet a datasheet figure to rely on.
+- **Current with en low: the comparator's latch.** The main bench's disabled current rose from 76.7
+  uA at tt (CI run on commit 9f4aaff) to 131.8 uA (commit 48d5288). Cause: the operating point with
+  en low leaves the comparator's output SR latch at its metastable balance (q and qb both at 0.912 V
+  at tt, 0.787 V at slow and 0.952 V at fast and -40 C, with det_clk low), and its NOR gates and the
+  det_out inverter draw crossbar current until the latch falls to one side, between 1 and 2 ns into
+  the run at tt and between 10 and 20 ns at slow. The main bench's 0.2 to 1.8 ns window reads that
+  state. Fix: the en-low figure is read 30 to 40 ns into a run with en held low, 90.83, 86.31 and
+  97.20 uA at tt, slow and fast (re-enable bench, make enable on the tree committed as 1586cc9),
+  against 147.52, 88.22 and 97.20 uA at the operating point; at fast the operating point has the
+  latch resolved already. 90.8 uA is the 76.7 uA of commit 9f4aaff and the detector's 14.2 uA. The
+  circuit was not changed, and det_out has no defined level until the first strobe.
 
 ## Calibration under mismatch
 
