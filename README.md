@@ -32,8 +32,8 @@ without the loop, and every row below is signed off at that code.
 ## Results
 
 Figures from a CI run of 23 December 2026 on commit b908d61 (.ci/run in a fresh clone on eight
-cores, with an empty HOME; the CI run on a2d48f2, which changed only documents, plots and the pending
-list, gave the same figures): `signoff run` on signoff/sultank.toml and on the three drawn cells'
+cores, with an empty HOME; the CI runs on a2d48f2 and d7d3541, which left every bench of CI running as before, gave
+the same figures): `signoff run` on signoff/sultank.toml and on the three drawn cells'
 configurations, which each end SIGNOFF PASS (the pushing stretch row is missed and gates nothing).
 In sultank.toml the gm cell, the varactor and the bank are their extracted netlists (capacitance
 only), the tail, buffer, peak detector and comparator are schematic with estimated wire
@@ -345,8 +345,12 @@ on commit 0e3ce9e, after the cuts below, 2755 s of wall time and 11,877 s of CPU
 commit a60d5bc, with the model's transients at 15 ps and the flow bench added, 1801 s of wall time
 and 10,589 s of CPU. The CI run on commit a2d48f2, alone on the machine, printed 1778 s of wall time
 and 10,222 s of CPU (the one on b908d61, with make calmismatch running beside it, 2191 s and 11,343
-s). The budget is missed by 2% after three recorded rounds and stays in signoff/pending. The design notes (CI time after the second round) give the time bench by bench and
-the cuts that were tried and dropped. The table gives the CPU of one run at tt before and after the
+s). The CI run on commit d7d3541, with every bench of CI running as before and the same figures, printed 819 s
+of wall time and 4652 s of CPU on the machine of 23 December 2026 (Intel Xeon at 2.6 GHz, eight
+cores), where the calibration bench at tt took 6 minutes of wall time. The CPU figure follows the
+machine: the same benches took 10,222 s on the machine of the run on a2d48f2, so the budget stays in
+signoff/pending until CI has run on a machine with two cores. The design notes (CI time after the
+second round) give the time bench by bench and the cuts that were tried and dropped. The table gives the CPU of one run at tt before and after the
 second round of cuts, measured with `signoff sim signoff/sultank.toml BENCH --corner tt --samples 0
 -j 1` on 22 December 2026, the first column on commit d1fe7ab with three benches at once, the second
 on the tree committed as 0e3ce9e with up to seven at once.

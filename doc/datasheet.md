@@ -360,7 +360,8 @@ CI run on commit b908d61.
 ## What was not run
 
 - CI on a machine with two cores. The CI run on commit a2d48f2, which gave the same figures as the
-  one on b908d61, printed 10,222 s of CPU, over the 10,000 s budget (README, Bench times).
+  one on b908d61, printed 10,222 s of CPU, over the 10,000 s budget, and the one on d7d3541, with the
+  same benches and figures on a faster machine, 4652 s (README, Bench times).
 - Antenna and density rules, which signoff leaves out, and any DRC or LVS of amp_trim's routed
   layout beyond the flow's own checks.
 - Mismatch anywhere but the bands bench (20 samples at tt), the threshold bench (20 samples at tt)

@@ -562,6 +562,9 @@ budget is missed by 6% after three recorded rounds (25,799, 11,877 and 10,589 s)
 With the two-copy replica and no change to any bench, the CI run on commit a2d48f2, alone on the
 machine, printed 1778 s of wall time and 10,222 s of CPU, 2% over the budget; the run on b908d61
 printed 2191 s and 11,343 s with make calmismatch's three simulations running beside it.
+The CI run on commit d7d3541, with every bench of CI running as before, printed 819 s of wall time and 4652 s of
+CPU on a faster machine (the calibration bench at tt took 6 minutes of wall time), so the figure
+follows the machine and the budget stays open until CI has run on two cores.
 The calibration bench at 8 ps over 740 ns and the model bench, which runs six times with its planted
 fault, take more than half of it.
 
