@@ -45,19 +45,21 @@ build/crossings/%.txt: FORCE
 	$(SIGNOFF) sim crossings/sultank_crossings.toml main op settle bands --corner $* --samples 0 -j 2 \
 	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
-# One line of figures for every calibration run under $(1)/runs, in $(1)/samples.txt, where a run
-# that printed no figure shows "none"
-CALIBRATION_FIGURES = code amplitude_mv amplitude_error_pct status_faults loop_below_mv loop_above_mv vthr_first_mv vthr_drift_mv core_ma
-
-define calibration_lines
-for run in $$(ls $(1)/runs/spec/calibration | sort -V); do \
-  awk -v run=$$run -v wanted="$(CALIBRATION_FIGURES)" \
+# One line of figures for every run folder that $(1) names, read from the log $(2) in it, with the
+# figures $(3), in run order into $(4), where a run that printed no figure shows "none"
+define figure_lines
+for run in $$(ls -d $(1) | sort -V); do \
+  awk -v run=$$(basename $$run) -v wanted="$(3)" \
     'BEGIN { count = split(wanted, names); line = run } \
      $$2 == "=" { value[$$1] = $$3 } \
      END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
-    $(1)/runs/spec/calibration/$$run/command.log; \
-done | tee $(1)/samples.txt
+    $$run/$(2); \
+done | tee $(4)
 endef
+
+# One line of figures for every calibration run under $(1)/runs, in $(1)/samples.txt
+CALIBRATION_FIGURES = code amplitude_mv amplitude_error_pct status_faults loop_below_mv loop_above_mv vthr_first_mv vthr_drift_mv core_ma
+calibration_lines = $(call figure_lines,$(1)/runs/spec/calibration/*,command.log,$(CALIBRATION_FIGURES),$(1)/samples.txt)
 
 # Calibration at tt under 10 mismatch samples of the whole macro, outside CI, three runs at a time,
 # the nominal run included
@@ -117,13 +119,7 @@ enable: layout
 	  --out build/enable/temperatures > build/enable/temperatures.txt 2>&1 || status=1; \
 	$(SIGNOFF) sim enable/sultank_enable.toml settle_operating --corner tt,slow,fast -j 3 \
 	  --out build/enable/settle > build/enable/settle.txt 2>&1 || status=1; \
-	for run in build/enable/corners/spec/reenable/* build/enable/temperatures/spec/reenable/*; do \
-	  awk -v run=$$(basename $$run) -v wanted="$(REENABLE_FIGURES)" \
-	    'BEGIN { count = split(wanted, names); line = run } \
-	     $$2 == "=" { value[$$1] = $$3 } \
-	     END { for (i = 1; i <= count; i++) line = line " " names[i] " " (names[i] in value ? value[names[i]] : "none"); print line }' \
-	    $$run/post.log; \
-	done | sort -V | tee build/enable/runs.txt; \
+	$(call figure_lines,build/enable/corners/spec/reenable/* build/enable/temperatures/spec/reenable/*,post.log,$(REENABLE_FIGURES),build/enable/runs.txt); \
 	grep '^settle_operating' build/enable/settle.txt; \
 	exit $$status
 

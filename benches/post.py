@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from sultank import measure, stress  # noqa: E402
+from sultank import calibration, measure, stress  # noqa: E402
 from sultank.macro import ENABLE_S  # noqa: E402
 
 BANK_ALLOWANCE_V = 0.05  # above the corner's vdd
@@ -96,15 +96,6 @@ STARTUP_LIMIT_S = 150e-9  # the start-up row's limit
 SUPPLY_LIMIT_A = 3.4e-3  # the supply_current row's limit
 
 
-def edges(time, en, level):
-    """Times at which en crosses level, falling and rising."""
-    above = en >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    times = time[index] + (level - en[index]) * (time[index + 1] - time[index]) / (en[index + 1] - en[index])
-    # above[index] is the level before each crossing, high before a fall
-    return times[above[index]], times[~above[index]]
-
-
 def reenable_bench():
     supply = float(os.environ["SIGNOFF_VDD"])
 
@@ -118,7 +109,8 @@ def reenable_bench():
     # RE-ENABLE
     data = load("reenable.dat")
     time = data["time"]
-    falls, rises = edges(time, data["v(en)"], supply / 2)
+    falls = calibration.falling_edges(time, data["v(en)"], supply / 2)
+    rises = calibration.rising_edges(time, data["v(en)"], supply / 2)
     if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
         raise SystemExit(f"expected one fall of en and one rise after it, found {len(falls)} and {len(rises)}")
     fall, rise = falls[0], rises[0]
@@ -153,25 +145,23 @@ def reenable_bench():
         print(f"f_restart_offset_mhz = {(restart_frequency - on_frequency) / 1e6:.3f}")
 
     # Start-up figures after the second rise, against the first on period's amplitude
-    centres, envelope = measure.envelope(time, differential, rise, np.inf)
-    reached = np.nonzero(envelope >= 0.9 * reference)[0]
-    held_from = centres >= rise + HOLD_AFTER_S
-    hold = 100 * envelope[held_from].min() / reference if np.any(held_from) else 0.0
+    try:
+        hold = measure.hold_pct_of(time, differential, rise + HOLD_AFTER_S, reference)
+    except ValueError as error:
+        print(f"no hold from {HOLD_AFTER_S * 1e9:.0f} ns after the second rise: {error}")
+        hold = 0.0
     print(f"restart_hold_pct = {hold:.1f}")
+    centres, envelope = measure.envelope(time, differential, rise, np.inf)
     final = envelope[centres >= rise + 220e-9]
     if len(final) == 0:
         print("no whole cycle from 220 ns after the second rise on")
     print(f"restart_final_pct = {100 * final.mean() / reference if len(final) else 0.0:.1f}")
-    if len(reached) == 0:
-        print("the amplitude did not reach 90% of the first on period's after the second rise")
+    try:
+        t90 = measure.t90_of(time, differential, rise, reference)
+    except ValueError as error:
+        print(f"no restart after the second rise: {error}")
         restarted = False
     else:
-        first = reached[0]
-        t90 = centres[first] - rise
-        if first > 0:
-            before, later = envelope[first - 1], envelope[first]
-            fraction = (0.9 * reference - before) / (later - before)
-            t90 = centres[first - 1] + fraction * (centres[first] - centres[first - 1]) - rise
         print(f"restart_t90_ns = {t90 * 1e9:.2f}")
         restarted = t90 <= STARTUP_LIMIT_S and hold >= 90
     if restart_current > SUPPLY_LIMIT_A:

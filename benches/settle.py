@@ -20,7 +20,7 @@ STARTS = {"enable": macro.ENABLE_S, "settled": 0.0, "kick": 0.0}
 # held low, so the one-shot fires at its start as after enable ("settled"). "kick" starts from the
 # operating point with en high, the bias at its DC levels and no one-shot, as a part that has run for
 # a long time (make enable, outside CI).
-REFERENCES = ("settled", "kick")
+REFERENCES = tuple(start for start in STARTS if start != "enable")
 
 
 def main():
@@ -45,10 +45,10 @@ def main():
     errors = []
     for code in BANDS:
         enabled = found[code, "enable"]
-        settled = found[code, reference]
-        error = (enabled - settled) / 1e6
+        against = found[code, reference]
+        error = (enabled - against) / 1e6
         print(f"band{code}_enabled_ghz = {enabled / 1e9:.5f}")
-        print(f"band{code}_{reference}_ghz = {settled / 1e9:.5f}")
+        print(f"band{code}_{reference}_ghz = {against / 1e9:.5f}")
         print(f"band{code}_error_mhz = {error:.3f}")
         errors.append(abs(error))
     print(f"f_error_mhz = {max(errors):.3f}")

@@ -143,15 +143,20 @@ def average(t, x, t_start, t_stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (t_stop - t_start))
 
 
-def t90(t, v, t_enable, t_final_start, t_final_stop):
-    _, centres, envelope = _cycles(t, v, t_enable, np.inf)
-
+def _final_mean(centres, envelope, t_final_start, t_final_stop):
     final = (centres >= t_final_start) & (centres <= t_final_stop)
     if not np.any(final):
         raise ValueError(f"no whole cycle between {t_final_start:g} and {t_final_stop:g} s")
-    threshold = 0.9 * envelope[final].mean()
+    return float(envelope[final].mean())
 
-    first = np.argmax(envelope >= threshold)
+
+def _first_reach(centres, envelope, t_enable, amplitude):
+    """Time from t_enable at which the envelope first reaches 90% of amplitude, between cycle points."""
+    threshold = 0.9 * amplitude
+    reached = np.nonzero(envelope >= threshold)[0]
+    if len(reached) == 0:
+        raise ValueError(f"the amplitude never reaches 90% of {amplitude:g}")
+    first = reached[0]
     if first == 0:
         return float(centres[0] - t_enable)  # already running at enable
 
@@ -162,15 +167,34 @@ def t90(t, v, t_enable, t_final_start, t_final_stop):
     return float(crossing - t_enable)
 
 
+def _least_pct(centres, envelope, t_hold, amplitude):
+    held = centres >= t_hold
+    if not np.any(held):
+        raise ValueError(f"no whole cycle from {t_hold:g} s on")
+    return float(100 * envelope[held].min() / amplitude)
+
+
+def t90(t, v, t_enable, t_final_start, t_final_stop):
+    _, centres, envelope = _cycles(t, v, t_enable, np.inf)
+    return _first_reach(centres, envelope, t_enable, _final_mean(centres, envelope, t_final_start, t_final_stop))
+
+
+def t90_of(t, v, t_enable, amplitude):
+    """Time from t_enable until the whole-cycle amplitude first reaches 90% of a given amplitude."""
+    _, centres, envelope = _cycles(t, v, t_enable, np.inf)
+    return _first_reach(centres, envelope, t_enable, amplitude)
+
+
 def hold_pct(t, v, t_hold, t_final_start, t_final_stop):
     """Least whole-cycle amplitude from t_hold on, as a percentage of the mean amplitude in the final window."""
     _, centres, envelope = _cycles(t, v, t_hold, np.inf)
+    return _least_pct(centres, envelope, t_hold, _final_mean(centres, envelope, t_final_start, t_final_stop))
 
-    final = (centres >= t_final_start) & (centres <= t_final_stop)
-    if not np.any(final):
-        raise ValueError(f"no whole cycle between {t_final_start:g} and {t_final_stop:g} s")
-    held = centres >= t_hold
-    return float(100 * envelope[held].min() / envelope[final].mean())
+
+def hold_pct_of(t, v, t_hold, amplitude):
+    """Least whole-cycle amplitude from t_hold on, as a percentage of a given amplitude."""
+    _, centres, envelope = _cycles(t, v, t_hold, np.inf)
+    return _least_pct(centres, envelope, t_hold, amplitude)
 
 
 def tuning_gain(vtune, freq_hz):

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from sultank.measure import (
-    average, envelope, frequency_hz, half_range, hold_pct, peak_amplitude, read_wrdata, t90,
-    trapezoidal_frequency, tuning_gain,
+    average, envelope, frequency_hz, half_range, hold_pct, hold_pct_of, peak_amplitude, read_wrdata, t90,
+    t90_of, trapezoidal_frequency, tuning_gain,
     worst,
 )
 
@@ -166,6 +166,18 @@ def test_t90_final_window_past_end():
         t90(t, v, 0.0, 150e-9, 195e-9)
 
 
+def test_t90_of_a_given_amplitude():
+    t, v = settling()
+    # 90% of 0.4 V is 45% of the settling envelope's 0.8 V
+    assert t90_of(t, v, 0.0, 0.4) == pytest.approx(DELAY - TAU * math.log(1 - 0.45), abs=20e-12)
+
+
+def test_t90_of_an_amplitude_never_reached():
+    t, v = settling()
+    with pytest.raises(ValueError, match="never reaches"):
+        t90_of(t, v, 0.0, 1.0)
+
+
 def dipped(*dips, width=4e-9, stop=250e-9):
     """A settled 0.8 V oscillation whose envelope falls by each (centre, depth) of dips."""
     t = np.arange(0, stop, STEP)
@@ -213,6 +225,12 @@ def test_hold_final_window_past_end():
     t, v = settling(stop=200e-9)
     with pytest.raises(ValueError, match="no whole cycle"):
         hold_pct(t, v, 152e-9, 220e-9, 250e-9)
+
+
+def test_hold_of_a_given_amplitude():
+    t, v = dipped((165e-9, 0.4))
+    # the 0.48 V floor of the dip against 0.6 V
+    assert hold_pct_of(t, v, 152e-9, 0.6) == pytest.approx(80, abs=2)
 
 
 def test_hold_garbled_waveform():
