@@ -224,14 +224,14 @@ extraction and holds the main swing with that cell extracted and the other block
 The varactor ladder, its followers and filters, the pfet bias, voff and the amplitude detector stay
 on with en low, so that the macro starts at its operating levels. With en low the macro draws 90.8,
 86.3 and 97.2 uA at tt, slow and fast, the reference's 50 uA included (re-enable bench, make enable
-on the tree committed as 1586cc9, the current 30 to 40 ns after the start of a run with en held
-low). The detector takes 14.2 uA of it at tt (design notes, Differential detector). At tt and slow,
-and at fast and -40 C, the operating point with en low leaves the comparator's output latch at its
-metastable balance (q and qb both at 0.91 V at tt), which draws crossbar current until the latch
-falls to one side, within 2 ns at tt and 10 to 20 ns at slow. That operating point is no steady
-state, so the en-low figure is read once the current has settled, and the main bench's
-idd_disabled_ua (0.2 to 1.8 ns after its start, 135.4 uA at tt in the CI run on commit b908d61) is
-not the en-low current. det_out has no defined level until the first strobe.
+on the tree committed as 1586cc9, with the drawn cells extracted, the current 30 to 40 ns after the
+start of a run with en held low). The detector takes 14.2 uA of it at tt (design notes, Differential
+detector). At tt and slow, and at fast and -40 C, the operating point with en low leaves the
+comparator's output latch at its metastable balance (q and qb both at 0.91 V at tt), which draws
+crossbar current until the latch falls to one side, within 2 ns at tt and 10 to 20 ns at slow. That
+operating point is no steady state, so the en-low figure is read once the current has settled, and
+the main bench's idd_disabled_ua (0.2 to 1.8 ns after its start, 135.4 uA at tt in the CI run on
+commit b908d61) is not the en-low current. det_out has no defined level until the first strobe.
 
 ## Enable and settling
 
@@ -248,19 +248,19 @@ with the one-shot fired at the same time, at bands 0 and 8 (the settle row). The
 varactor biases away from their DC levels, and they recover through their 1.4 Mohm and 1.6 pF
 filters (about 2.2 us). Against a part whose bias sits at its DC operating levels the frequency at
 that time is 5.03 MHz low at slow in band 0, 2.03 MHz at tt and 0.07 MHz at fast (settle bench with
---reference kick, make enable on the tree committed as 1586cc9), so against such a part the settle
-row's 2 MHz is missed at slow and tt.
+--reference kick, make enable on the tree committed as 1586cc9, with the drawn cells extracted), so
+against such a part the settle row's 2 MHz is missed at slow and tt.
 
 After a high period, en must stay low for at least 300 ns before it rises again. en low pulls the
 mirror gate to 0 V at once, but the one-shot's delay node falls only through its 186 kohm. After a
 shorter low period the one-shot does not fire, or fires too short. With en low for 275 ns after an
 on period at slow and -40 C it did not fire, and 170 to 200 ns after en rose the macro drew 0.44 mA
 against 2.75 mA and did not oscillate. With 250 ns at tt it fired for 30 ns, and the supply current
-stood at 3.57 mA, above the supply_current row's 3.4 mA. Every run with 300 ns low or more reached 90%
-of the amplitude before en fell within 36.0 to 55.1 ns and held it, with the supply current inside
-that row: tt, slow and fast at 300 to 1000 ns
-at the corner's own temperature and at 300 to 400 ns at -40 and 85 C (re-enable bench, make enable
-on the tree committed as 1586cc9).
+stood at 3.57 mA, above the supply_current row's 3.4 mA. Every run with 300 ns low or more reached
+90% of the amplitude before en fell within 36.0 to 55.1 ns and held it, with the supply current
+inside that row: tt, slow and fast at 300 to 1000 ns at the corner's own temperature and at 300 to
+400 ns at -40 and 85 C (re-enable bench, make enable on the tree committed as 1586cc9, with the
+drawn cells extracted).
 
 Hold en low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. The one-shot is timed
 from en alone, so with en high while the supply ramps for longer than the one-shot, it can fire and

@@ -115,8 +115,8 @@ Average current from vdd 170 to 200 ns after enable at band 8, 0.9 V and the res
 bench). The core's current is the tail mirror's drain current, the buffer's is that of its two
 common-source stages, and the bias takes the rest, the reference's 50 uA, the peak detector and the
 comparator included. The en-low column is the current 30 to 40 ns after the start of a run with en
-held low (re-enable bench, make enable on the tree committed as 1586cc9), the reference's 50 uA
-included.
+held low (re-enable bench, make enable on the tree committed as 1586cc9, with the drawn cells
+extracted), the reference's 50 uA included.
 
 | corner | core | buffer | bias | total | en low |
 |---|---|---|---|---|---|
@@ -147,7 +147,8 @@ point with the one-shot fired at the same time (settle row). The one-shot leaves
 away from their DC levels, and they recover through their 1.4 Mohm and 1.6 pF filters (about 2.2
 us), so against a part whose bias sits at its DC operating levels the settle row's 2 MHz is missed
 at slow and tt: 5.03 MHz low in band 0 and 2.51 MHz in band 8 at slow, 2.03 MHz at tt and 0.07 MHz
-at fast (settle bench with --reference kick, make enable on the tree committed as 1586cc9).
+at fast (settle bench with --reference kick, make enable on the tree committed as 1586cc9, with the
+drawn cells extracted).
 
 After a high period, en must stay low for at least 300 ns before it rises again. After a shorter low
 period the one-shot's delay node has not fallen far enough, so the one-shot does not fire or fires
@@ -156,7 +157,8 @@ the oscillator was seen not to restart (0.44 mA 170 to 200 ns after en rose), an
 the one-shot fired for 30 ns and the supply current stood at 3.57 mA, above the supply_current row.
 With 300 ns low or more every run reached 90% of the amplitude before en fell within 36.0 to 55.1 ns
 and held it, with the supply current inside that row, at tt, slow and fast at -40, 85 C and the
-corner's own temperature (re-enable bench, make enable on the tree committed as 1586cc9).
+corner's own temperature (re-enable bench, make enable on the tree committed as 1586cc9, with the
+drawn cells extracted).
 
 Hold en low until vdd is within 1.62 to 1.98 V and iref carries its 50 uA. The one-shot is timed
 from en alone, so with en high while the supply ramps for longer than the one-shot, it can fire and

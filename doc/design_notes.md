@@ -285,12 +285,13 @@ We took the estimate from this floorplan of the core, with the inductor above it
 
 ## Enable conditions
 
-Runs of make enable on the tree committed as 1586cc9. The re-enable bench starts from the operating
-point with en high, so the one-shot's delay node sits at vdd as after a long on period, lets the tank
-build up for 200 ns, holds en low for t_low and raises it again. It holds the restart to the
-amplitude of the first on period 150 to 200 ns in, and to the supply_current row 170 to 200 ns after
-the second rise. The settle bench with --reference kick compares the frequency after enable with a
-run from the operating point with en high, where the bias sits at its DC levels.
+Runs of make enable on the tree committed as 1586cc9, with the drawn cells extracted. The re-enable
+bench starts from the operating point with en high, so the one-shot's delay node sits at vdd as
+after a long on period, lets the tank build up for 200 ns, holds en low for t_low and raises it
+again. It holds the restart to the amplitude of the first on period 150 to 200 ns in, and to the
+supply_current row 170 to 200 ns after the second rise. The settle bench with --reference kick
+compares the frequency after enable with a run from the operating point with en high, where the bias
+sits at its DC levels.
 
 - **No restart after a short en-low time.** en low pulls mirror_gate to 0 V through xgateoff at
   once, but the delay node falls only through the 186 kohm into 1.15 pF (about 0.21 us at tt). With
@@ -596,10 +597,11 @@ every corner. vthr moved by 0.01 to 0.04 mV from the first strobe to the end of 
   det_out inverter draw crossbar current until the latch falls to one side, between 1 and 2 ns into
   the run at tt and between 10 and 20 ns at slow. The main bench's 0.2 to 1.8 ns window reads that
   state. Fix: the en-low figure is read 30 to 40 ns into a run with en held low, 90.83, 86.31 and
-  97.20 uA at tt, slow and fast (re-enable bench, make enable on the tree committed as 1586cc9),
-  against 147.52, 88.22 and 97.20 uA at the operating point; at fast the operating point has the
-  latch resolved already. 90.8 uA is the 76.7 uA of commit 9f4aaff and the detector's 14.2 uA. The
-  circuit was not changed, and det_out has no defined level until the first strobe.
+  97.20 uA at tt, slow and fast (re-enable bench, make enable on the tree committed as 1586cc9, with
+  the drawn cells extracted), against 147.52, 88.22 and 97.20 uA at the operating point; at fast the
+  operating point has the latch resolved already. 90.8 uA is the 76.7 uA of commit 9f4aaff and the
+  detector's 14.2 uA. The circuit was not changed, and det_out has no defined level until the first
+  strobe.
 
 ## Calibration under mismatch
 
